@@ -1,0 +1,78 @@
+.subckt output_stage iin ibp ibn psrc nsnk elec source_enable source_enable_b copy copy_b track track_b
++ sink_reset sink_reset_b cathodic cathodic_b anodic anodic_b vddh vss
+
+* MASTER, 1:10 WIDE-SWING PMOS CASCODE
+* Unit W/L 60/1 runs 25.4 uA at full scale with Vdsat near 0.13 V, which leaves
+* compliance at VDDH - 0.5 V. The input cascode sets the same Vds on every unit.
+xmi psi iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xci iin ibp psi vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xmo0 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xmo1 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xmo2 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xmo3 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xmo4 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xmo5 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xmo6 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xmo7 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xmo8 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xmo9 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xco0 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xco1 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xco2 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xco3 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xco4 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xco5 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xco6 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xco7 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xco8 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xco9 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+
+* MASTER CASCODE BIAS
+* ibp is the cascode gate itself. The divider sinks IREF/10 through this long
+* diode, which sits one Vdsat plus margin below the cascode gate voltage.
+xbp ibp ibp vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+
+* SOURCE ENABLE
+* Wide so its drop stays under 30 mV at 254 uA.
+xsen psrc source_enable_b pdrv vddh sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=20 as=25 pd=90 ps=110
+
+* COPIER, NMOS WITH CASCODE AND HELD GATE
+* W/L 80/1 puts Vdsat near 0.2 V, so gm/I stays low and each fF of charge
+* on the held gate moves the copy less.
+xcn nsc ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=20 as=25 pd=90 ps=110
+xcc nsnk vcasn nsc vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=24 ad=60 as=65 pd=250 ps=270
+
+* HOLD CAPACITOR
+* About 3.3 pF keeps the sampled-charge error near 0.3% and the droop negligible.
+xch ng vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* TRACK SWITCH AND HALF-SIZE DUMMY
+* The switch closes the copier's diode loop through the cascode drain, so the
+* copier's own drain sits at the same voltage in the copy and in the phase.
+xtk nsnk track ng vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xtd ng track_b ng vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+* GATE RESET
+xrs ng sink_reset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+* COPIER CASCODE BIAS
+* ibn is turned round by a PMOS pair into a replica stack. The top diode is the
+* cascode at 1/100 of its width, so its source sits where the copier's drain
+* does, and the long device below sets that voltage near 0.3 V at each corner.
+xbn1 ibn ibn vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+xbn2 vcasn ibn vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+xbn3 vcasn vcasn nbx vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=1 ad=1.2 as=1.2 pd=5.8 ps=5.8
+xbn4 nbx vcasn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=2 ad=0.4 as=0.4 pd=2.6 ps=2.6
+
+* COPY SWITCH
+* Both ends sit near 1 V in the copy, so one NMOS is enough.
+xscp psrc copy nsnk vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=2.5 as=5 pd=12 ps=22
+
+* STEERING SWITCHES
+* Transmission gates, because ELEC spans 0.5 V to VDDH - 0.5 V in either phase.
+xcan nsnk cathodic elec vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5 as=10 pd=22 ps=44
+xcap nsnk cathodic_b elec vddh sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=10 as=20 pd=44 ps=88
+xann psrc anodic elec vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5 as=10 pd=22 ps=44
+xanp psrc anodic_b elec vddh sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=10 as=20 pd=44 ps=88
+
+.ends output_stage
