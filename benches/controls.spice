@@ -1,10 +1,10 @@
 * PULSE CONTROLS WITHOUT THE SEQUENCER
 * One pulse every tper, starting with WAKE at twake, in the state order of the
-* sequencer. Each deck sets twake, tcat (cathodic length), tgap, tan (anodic
+* sequencer. Each deck sets twake, tcat (cathodic length), tgap, tano (anodic
 * length) and tper. source_enable has two high spans, so it is two sources in series.
 .param tclk=724.6n tedge=2n
 .param tcopy={twake+8*tclk} thold={tcopy+4*tclk} tcatst={thold+tclk}
-.param tgapst={tcatst+tcat} tanst={tgapst+tgap} tend={tanst+tan}
+.param tgapst={tcatst+tcat} tanst={tgapst+tgap} tend={tanst+tano}
 
 vc_dac dac_enable_d 0 pulse(0 {vdd} {twake} {tedge} {tedge} {tend-twake} {tper})
 vc_rec recovery_enable_d 0 pulse({vdd} 0 {twake} {tedge} {tedge} {tend-twake} {tper})

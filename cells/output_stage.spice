@@ -1,4 +1,4 @@
-.subckt output_stage iin ibp ibn psrc nsnk elec source_enable source_enable_b copy copy_b track track_b
+.subckt output_stage iin ibp ibn psrc nsnk elec vmid source_enable source_enable_b copy copy_b track track_b
 + sink_reset sink_reset_b cathodic cathodic_b anodic anodic_b vddh vss
 
 * MASTER, 1:10 WIDE-SWING PMOS CASCODE
@@ -40,16 +40,22 @@ xsen psrc source_enable_b pdrv vddh sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8
 * W/L 80/1 puts Vdsat near 0.2 V, so gm/I stays low and each fF of charge
 * on the held gate moves the copy less.
 xcn nsc ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=20 as=25 pd=90 ps=110
-xcc nsnk vcasn nsc vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=24 ad=60 as=65 pd=250 ps=270
+xcc ncc vcasn nsc vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=24 ad=60 as=65 pd=250 ps=270
+
+* HIGH-VOLTAGE CASCODE
+* With ELEC near VDDH the copier cascode alone would see 4 V, where impact
+* ionisation adds 2% to the drain current. This device, its gate on VMID,
+* takes the top 3 V, and near the bottom of the range it is a 20 ohm switch.
+xhv nsnk vmid ncc vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=24 ad=60 as=65 pd=250 ps=270
 
 * HOLD CAPACITOR
 * About 3.3 pF keeps the sampled-charge error near 0.3% and the droop negligible.
 xch ng vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * TRACK SWITCH AND HALF-SIZE DUMMY
-* The switch closes the copier's diode loop through the cascode drain, so the
+* The switch closes the copier's diode loop at the cascode drain, so the
 * copier's own drain sits at the same voltage in the copy and in the phase.
-xtk nsnk track ng vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xtk ncc track ng vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68
 xtd ng track_b ng vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * GATE RESET

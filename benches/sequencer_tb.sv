@@ -1,0 +1,461 @@
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+  localparam real PERIOD = 724.6;                 // 1.38 MHz
+  localparam real DRIVE_AT = 0.25 * PERIOD;       // inputs change here, after the rising edge
+  localparam real CHECK_AT = 0.70 * PERIOD;       // outputs are compared here
+  localparam int  REPORTED = 20;                  // mismatches printed in full
+  localparam int  RANDOM_CYCLES = 40000;
+
+  // DUT
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic       fire;
+  logic [7:0] amplitude;
+  logic [8:0] duration;
+  logic [8:0] gap;
+  logic       test_enable;
+  logic       test_polarity;
+
+  wire        busy, dac_enable, recovery_enable, copy, track, sink_reset, source_enable;
+  wire        cathodic, anodic, cathodic_bus, anodic_bus;
+  wire  [7:0] code;
+
+  sequencer dut (
+      .clk(clk), .rst_n(rst_n), .fire(fire), .amplitude(amplitude), .duration(duration), .gap(gap),
+      .test_enable(test_enable), .test_polarity(test_polarity), .busy(busy), .dac_enable(dac_enable),
+      .recovery_enable(recovery_enable), .code(code), .copy(copy), .track(track),
+      .sink_reset(sink_reset), .source_enable(source_enable), .cathodic(cathodic), .anodic(anodic),
+      .cathodic_bus(cathodic_bus), .anodic_bus(anodic_bus)
+  );
+
+  always #(PERIOD / 2) clk = !clk;
+
+  // REFERENCE MODEL
+  // The model keeps the cycle count since the pulse was accepted and reads the phase off a timeline,
+  // rather than stepping a state machine with counters as the RTL does.
+  typedef enum int {P_IDLE, P_WAKE, P_COPY, P_HOLD, P_CATHODIC, P_GAP, P_ANODIC} phase_t;
+
+  bit       model_busy;
+  int       model_cycle;
+  int       model_duration;
+  int       model_gap;
+  bit       model_test;
+  bit       model_polarity;
+  bit [7:0] model_code;
+  bit       model_fire_seen;
+
+  function automatic int pulse_cycles();
+    return 8 + 4 + 1 + 2 * model_duration + model_gap;
+  endfunction
+
+  function automatic phase_t model_phase();
+    int edge_copy, edge_hold, edge_cathodic, edge_gap, edge_anodic;
+    if (!model_busy) return P_IDLE;
+    edge_copy     = 8;
+    edge_hold     = edge_copy + 4;
+    edge_cathodic = edge_hold + 1;
+    edge_gap      = edge_cathodic + model_duration;
+    edge_anodic   = edge_gap + model_gap;
+    if (model_cycle < edge_copy) return P_WAKE;
+    if (model_cycle < edge_hold) return P_COPY;
+    if (model_cycle < edge_cathodic) return P_HOLD;
+    if (model_cycle < edge_gap) return P_CATHODIC;
+    if (model_cycle < edge_anodic) return P_GAP;
+    return P_ANODIC;
+  endfunction
+
+  // COVERAGE
+  // Ignored rising fire edges (busy, or duration 0 in IDLE), live input changes and resets, each by
+  // the phase they fell in.
+  localparam int INPUTS = 5;
+  int         pulses = 0;
+  int         fire_ignored[7];
+  int         input_changed[INPUTS][7];
+  int         resets[7];
+  bit         in_reset = 1'b0;
+  logic [27:0] inputs_seen;
+
+  task automatic tally(phase_t phase);
+    logic [27:0] inputs_now;
+    inputs_now = {amplitude, duration, gap, test_enable, test_polarity};
+    if ((model_busy || duration === 9'd0) && fire === 1'b1 && !model_fire_seen) fire_ignored[phase]++;
+    if (inputs_now[27:20] !== inputs_seen[27:20]) input_changed[0][phase]++;
+    if (inputs_now[19:11] !== inputs_seen[19:11]) input_changed[1][phase]++;
+    if (inputs_now[10:2] !== inputs_seen[10:2]) input_changed[2][phase]++;
+    if (inputs_now[1] !== inputs_seen[1]) input_changed[3][phase]++;
+    if (inputs_now[0] !== inputs_seen[0]) input_changed[4][phase]++;
+    inputs_seen = inputs_now;
+  endtask
+
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      if (!in_reset) resets[model_phase()]++;
+      in_reset        = 1'b1;
+      model_busy      = 1'b0;
+      model_cycle     = 0;
+      model_duration  = 0;
+      model_gap       = 0;
+      model_test      = 1'b0;
+      model_polarity  = 1'b0;
+      model_code      = 8'd0;
+      model_fire_seen = 1'b1;
+    end else begin
+      in_reset = 1'b0;
+      tally(model_phase());
+      if (model_busy) begin
+        model_cycle = model_cycle + 1;
+        if (model_cycle == pulse_cycles()) model_busy = 1'b0;
+      end else if (fire === 1'b1 && !model_fire_seen && duration !== 9'd0) begin
+        pulses         = pulses + 1;
+        model_busy     = 1'b1;
+        model_cycle    = 0;
+        model_duration = duration;
+        model_gap      = gap;
+        model_test     = test_enable;
+        model_polarity = test_polarity;
+        model_code     = amplitude;
+      end
+      model_fire_seen = (fire === 1'b1);
+    end
+
+  // EXPECTED OUTPUTS
+  // Columns: busy, dac_enable, recovery_enable, source_enable, copy, track, sink_reset.
+  function automatic bit [6:0] phase_controls(phase_t phase);
+    case (phase)
+      P_IDLE:     return 7'b0010001;
+      P_WAKE:     return 7'b1100001;
+      P_COPY:     return 7'b1101110;
+      P_HOLD:     return 7'b1101100;
+      P_CATHODIC: return 7'b1100000;
+      P_GAP:      return 7'b1101000;
+      P_ANODIC:   return 7'b1101001;
+      default:    return 7'b0000000;
+    endcase
+  endfunction
+
+  // CHECKER
+  int failures = 0;
+  int checks = 0;
+
+  task automatic compare(string name, logic [7:0] actual, logic [7:0] expected);
+    checks = checks + 1;
+    if (actual !== expected) begin
+      failures = failures + 1;
+      if (failures <= REPORTED) begin
+        phase_t phase;
+        phase = model_phase();
+        $display("mismatch at %0.1f ns: %s is %b, expected %b (phase %0s, cycle %0d)", $realtime, name,
+                 actual, expected, phase.name(), model_cycle);
+      end
+    end
+  endtask
+
+  task automatic check_outputs();
+    phase_t   phase;
+    bit [6:0] controls;
+    bit       cathodic_electrode, cathodic_test_bus, anodic_electrode, anodic_test_bus;
+
+    phase    = model_phase();
+    controls = phase_controls(phase);
+    cathodic_electrode = (phase == P_CATHODIC) && !model_test;
+    cathodic_test_bus  = (phase == P_CATHODIC) && model_test && !model_polarity;
+    anodic_electrode   = (phase == P_ANODIC) && !model_test;
+    anodic_test_bus    = (phase == P_ANODIC) && model_test && model_polarity;
+
+    compare("busy", busy, controls[6]);
+    compare("dac_enable", dac_enable, controls[5]);
+    compare("recovery_enable", recovery_enable, controls[4]);
+    compare("source_enable", source_enable, controls[3]);
+    compare("copy", copy, controls[2]);
+    compare("track", track, controls[1]);
+    compare("sink_reset", sink_reset, controls[0]);
+    compare("cathodic", cathodic, cathodic_electrode);
+    compare("cathodic_bus", cathodic_bus, cathodic_test_bus);
+    compare("anodic", anodic, anodic_electrode);
+    compare("anodic_bus", anodic_bus, anodic_test_bus);
+    compare("code", code, model_code);
+  endtask
+
+  initial begin
+    @(posedge clk);
+    forever begin
+      #(CHECK_AT);
+      check_outputs();
+      @(posedge clk);
+    end
+  end
+
+  // STIMULUS HELPERS
+  int seed = 32'h5e9c_0138;
+
+  function automatic int unsigned draw(int unsigned span);
+    return $unsigned($random(seed)) % span;
+  endfunction
+
+  task automatic cycles(int count);
+    repeat (count) @(posedge clk);
+    #(DRIVE_AT);
+  endtask
+
+  task automatic setup(input logic [7:0] amplitude_value, input logic [8:0] duration_value,
+                       input logic [8:0] gap_value, input logic test_value, input logic polarity_value);
+    amplitude     = amplitude_value;
+    duration      = duration_value;
+    gap           = gap_value;
+    test_enable   = test_value;
+    test_polarity = polarity_value;
+  endtask
+
+  task automatic strobe();
+    fire = 1'b1;
+    cycles(1);
+    fire = 1'b0;
+  endtask
+
+  task automatic wait_idle();
+    int limit;
+    limit = 2000;
+    while (model_busy && limit > 0) begin
+      cycles(1);
+      limit = limit - 1;
+    end
+    if (model_busy) begin
+      $display("bench error: the model stayed busy");
+      $fatal(1);
+    end
+    cycles(2);
+  endtask
+
+  task automatic wait_phase(phase_t phase);
+    int limit;
+    limit = 2000;
+    while (model_phase() != phase && limit > 0) begin
+      cycles(1);
+      limit = limit - 1;
+    end
+    if (model_phase() != phase) begin
+      $display("bench error: phase %0s never reached", phase.name());
+      $fatal(1);
+    end
+  endtask
+
+  task automatic pulse(input logic [7:0] amplitude_value, input logic [8:0] duration_value,
+                       input logic [8:0] gap_value, input logic test_value, input logic polarity_value);
+    setup(amplitude_value, duration_value, gap_value, test_value, polarity_value);
+    strobe();
+    wait_idle();
+  endtask
+
+  // Asserts rst_n between the drive and check points, compares right away, and releases it mid-cycle.
+  task automatic reset_pulse(int held_cycles);
+    #(0.15 * PERIOD);
+    rst_n = 1'b0;
+    #(1.0);
+    check_outputs();
+    repeat (held_cycles) @(posedge clk);
+    #(0.55 * PERIOD);
+    rst_n = 1'b1;
+    cycles(1);
+  endtask
+
+  // Each registered input in turn gets a new live value in the given phase of a pulse. In IDLE the
+  // change comes after the pulse, and code must keep the amplitude of the pulse.
+  task automatic change_input(int which, phase_t phase);
+    setup(8'd200, 9'd3, 9'd2, 1'b0, 1'b0);
+    if (which >= 3) test_enable = 1'b1;
+    strobe();
+    if (phase == P_IDLE) wait_idle();
+    else wait_phase(phase);
+    case (which)
+      0: amplitude = 8'd55;
+      1: duration = 9'd9;
+      2: gap = 9'd6;
+      3: test_enable = 1'b0;
+      4: test_polarity = 1'b1;
+      default: ;
+    endcase
+    cycles(1);
+    wait_idle();
+  endtask
+
+  // A directed case that stops reaching its phase is a coverage hole, and each hole counts as a
+  // failed check.
+  task automatic report_coverage();
+    string names[INPUTS] = '{"amplitude", "duration", "gap", "test_enable", "test_polarity"};
+    string line;
+    $display("coverage by phase      IDLE WAKE COPY HOLD CATH  GAP  ANOD");
+    line = "fire ignored       ";
+    for (int phase = P_IDLE; phase <= P_ANODIC; phase++) begin
+      line = {line, $sformatf(" %4d", fire_ignored[phase])};
+      if (fire_ignored[phase] == 0) failures++;
+    end
+    $display("%s", line);
+    for (int which = 0; which < INPUTS; which++) begin
+      line = $sformatf("%-13s changed", names[which]);
+      for (int phase = P_IDLE; phase <= P_ANODIC; phase++) begin
+        line = {line, $sformatf(" %4d", input_changed[which][phase])};
+        if (input_changed[which][phase] == 0) failures++;
+      end
+      $display("%s", line);
+    end
+    line = "reset              ";
+    for (int phase = P_IDLE; phase <= P_ANODIC; phase++) begin
+      line = {line, $sformatf(" %4d", resets[phase])};
+      if (resets[phase] == 0) failures++;
+    end
+    $display("%s", line);
+  endtask
+
+  // CASES
+  int values[3] = '{1, 2, 511};
+
+  initial begin
+    rst_n = 1'b0;
+    fire  = 1'b0;
+    setup(8'd0, 9'd0, 9'd0, 1'b0, 1'b0);
+    cycles(3);
+    rst_n = 1'b1;
+    cycles(3);
+
+    // 50/10/50 us pulse at full scale
+    pulse(8'd255, 9'd69, 9'd14, 1'b0, 1'b0);
+    pulse(8'd5, 9'd69, 9'd14, 1'b0, 1'b0);
+
+    // short and long durations and gaps
+    foreach (values[d]) begin
+      pulse(8'd128, values[d], 9'd0, 1'b0, 1'b0);
+      foreach (values[g]) pulse(8'd128 + d, values[d], values[g], 1'b0, 1'b0);
+    end
+    pulse(8'd17, 9'd69, 9'd0, 1'b0, 1'b0);
+
+    // duration 0 is ignored
+    pulse(8'd99, 9'd0, 9'd14, 1'b0, 1'b0);
+    pulse(8'd99, 9'd0, 9'd0, 1'b1, 1'b1);
+    pulse(8'd42, 9'd4, 9'd3, 1'b0, 1'b0);
+
+    // test modes, and test_polarity alone
+    pulse(8'd255, 9'd69, 9'd14, 1'b1, 1'b0);
+    pulse(8'd255, 9'd69, 9'd14, 1'b1, 1'b1);
+    pulse(8'd5, 9'd5, 9'd0, 1'b1, 1'b0);
+    pulse(8'd5, 9'd5, 9'd0, 1'b1, 1'b1);
+    pulse(8'd5, 9'd5, 9'd2, 1'b0, 1'b1);
+
+    // fire while busy, a new rising edge in each state
+    for (int phase = P_WAKE; phase <= P_ANODIC; phase++) begin
+      setup(8'd77, 9'd3, 9'd2, 1'b0, 1'b0);
+      strobe();
+      cycles(1);
+      wait_phase(phase_t'(phase));
+      duration = 9'd6;
+      strobe();
+      wait_idle();
+    end
+
+    // fire held high across the end of a pulse, then released and raised again
+    setup(8'd31, 9'd2, 9'd1, 1'b0, 1'b0);
+    fire = 1'b1;
+    cycles(40);
+    fire = 1'b0;
+    cycles(2);
+    strobe();
+    wait_idle();
+
+    // fire rising in the first idle cycle after a pulse
+    setup(8'd63, 9'd2, 9'd1, 1'b0, 1'b0);
+    strobe();
+    while (model_busy) cycles(1);
+    setup(8'd64, 9'd3, 9'd0, 1'b0, 1'b0);
+    fire = 1'b1;
+    cycles(1);
+    fire = 1'b0;
+    wait_idle();
+
+    // fire toggling every cycle through a pulse, in both alignments
+    for (int offset = 0; offset < 2; offset++) begin
+      setup(8'd90 + offset, 9'd4, 9'd3, 1'b1, offset == 1);
+      strobe();
+      if (offset == 1) cycles(1);
+      while (model_busy) begin
+        fire = !fire;
+        cycles(1);
+      end
+      fire = 1'b0;
+      wait_idle();
+    end
+
+    // each registered input changed in every state
+    for (int which = 0; which < 5; which++)
+      for (int phase = P_IDLE; phase <= P_ANODIC; phase++) change_input(which, phase_t'(phase));
+
+    // amplitude stepped from 255 to 128 in the gap of the full pulse
+    setup(8'd255, 9'd69, 9'd14, 1'b0, 1'b0);
+    strobe();
+    wait_phase(P_GAP);
+    cycles(5);
+    amplitude = 8'd128;
+    wait_idle();
+
+    // every input redrawn every cycle of a pulse
+    for (int round = 0; round < 4; round++) begin
+      setup(draw(256), 1 + draw(6), draw(4), draw(2), draw(2));
+      strobe();
+      while (model_busy) begin
+        setup(draw(256), draw(512), draw(512), draw(2), draw(2));
+        cycles(1);
+      end
+      wait_idle();
+    end
+
+    // reset in the middle of each state
+    for (int phase = P_IDLE; phase <= P_ANODIC; phase++) begin
+      setup(8'd200, 9'd5, 9'd4, 1'b1, 1'b1);
+      if (phase != P_IDLE) begin
+        strobe();
+        wait_phase(phase_t'(phase));
+        if (phase != P_HOLD) cycles(2);
+      end
+      reset_pulse(3);
+      cycles(1);
+      pulse(8'd11, 9'd2, 9'd2, 1'b0, 1'b0);
+    end
+
+    // reset released while fire is held high
+    setup(8'd13, 9'd2, 9'd2, 1'b0, 1'b0);
+    fire = 1'b1;
+    reset_pulse(2);
+    cycles(20);
+    fire = 1'b0;
+    cycles(2);
+    strobe();
+    wait_idle();
+
+    // random traffic with occasional resets
+    for (int cycle = 0; cycle < RANDOM_CYCLES; cycle++) begin
+      if (draw(5) == 0) fire = !fire;
+      if (draw(3) == 0) amplitude = draw(256);
+      if (draw(3) == 0) duration = (draw(8) == 0) ? draw(512) : draw(7);
+      if (draw(3) == 0) gap = (draw(8) == 0) ? draw(512) : draw(4);
+      if (draw(6) == 0) test_enable = draw(2);
+      if (draw(6) == 0) test_polarity = draw(2);
+      if (draw(2000) == 0) reset_pulse(1 + draw(3));
+      else cycles(1);
+    end
+    fire = 1'b0;
+    wait_idle();
+
+    report_coverage();
+    $display("sequencer_tb: %0d pulses, %0d checks, %0d failed", pulses, checks, failures);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // WATCHDOG
+  initial begin
+    #(PERIOD * 400000);
+    $display("bench error: watchdog expired");
+    $fatal(1);
+  end
+
+endmodule

@@ -1,0 +1,178 @@
+// Pulse state machine of the Nonelle stimulator channel.
+
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       fire,
+    input  logic [7:0] amplitude,
+    input  logic [8:0] duration,
+    input  logic [8:0] gap,
+    input  logic       test_enable,
+    input  logic       test_polarity,
+    output logic       busy,
+    output logic       dac_enable,
+    output logic       recovery_enable,
+    output logic [7:0] code,
+    output logic       copy,
+    output logic       track,
+    output logic       sink_reset,
+    output logic       source_enable,
+    output logic       cathodic,
+    output logic       anodic,
+    output logic       cathodic_bus,
+    output logic       anodic_bus
+);
+
+  // STATES
+  typedef enum logic [2:0] {
+    IDLE     = 3'd0,
+    WAKE     = 3'd1,
+    COPY     = 3'd2,
+    HOLD     = 3'd3,
+    CATHODIC = 3'd4,
+    GAP      = 3'd5,
+    ANODIC   = 3'd6
+  } state_t;
+
+  localparam logic [8:0] WAKE_CYCLES = 9'd8;
+  localparam logic [8:0] COPY_CYCLES = 9'd4;
+  localparam logic [8:0] HOLD_CYCLES = 9'd1;
+
+  state_t     state;
+  state_t     state_next;
+  logic [8:0] remaining;                  // cycles left in the state, less one
+  logic [8:0] remaining_next;
+  logic       fire_last;
+  logic [8:0] duration_held;
+  logic [8:0] gap_held;
+  logic       test_held;
+  logic       polarity_held;
+  logic       accept;
+
+  assign accept = (state == IDLE) && fire && !fire_last && (duration != 9'd0);
+
+  // NEXT STATE
+  always_comb begin
+    state_next     = state;
+    remaining_next = remaining - 9'd1;
+
+    case (state)
+      // A conditional operator rather than an if, so an unknown accept stays unknown in simulation.
+      IDLE: begin
+        state_next     = state_t'(accept ? WAKE : IDLE);
+        remaining_next = accept ? WAKE_CYCLES - 9'd1 : 9'd0;
+      end
+
+      WAKE:
+        if (remaining == 9'd0) begin
+          state_next     = COPY;
+          remaining_next = COPY_CYCLES - 9'd1;
+        end
+
+      COPY:
+        if (remaining == 9'd0) begin
+          state_next     = HOLD;
+          remaining_next = HOLD_CYCLES - 9'd1;
+        end
+
+      HOLD:
+        if (remaining == 9'd0) begin
+          state_next     = CATHODIC;
+          remaining_next = duration_held - 9'd1;
+        end
+
+      CATHODIC:
+        if (remaining == 9'd0) begin
+          if (gap_held != 9'd0) begin
+            state_next     = GAP;
+            remaining_next = gap_held - 9'd1;
+          end else begin
+            state_next     = ANODIC;
+            remaining_next = duration_held - 9'd1;
+          end
+        end
+
+      GAP:
+        if (remaining == 9'd0) begin
+          state_next     = ANODIC;
+          remaining_next = duration_held - 9'd1;
+        end
+
+      ANODIC:
+        if (remaining == 9'd0) begin
+          state_next     = IDLE;
+          remaining_next = 9'd0;
+        end
+
+      // Name the unused code rather than use a default, so an unknown state stays unknown in
+      // simulation and the reset test sees it.
+      3'd7: begin
+        state_next     = IDLE;
+        remaining_next = 9'd0;
+      end
+    endcase
+  end
+
+  // STATE REGISTERS
+  // fire_last comes out of reset high. A fire held high through reset then starts no pulse, and the
+  // first edge after release changes no other register, so rst_n needs no synchronizer.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state     <= IDLE;
+      remaining <= 9'd0;
+      fire_last <= 1'b1;
+    end else begin
+      state     <= state_next;
+      remaining <= remaining_next;
+      fire_last <= fire;
+    end
+
+  // PULSE REGISTERS
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      code          <= 8'd0;
+      duration_held <= 9'd0;
+      gap_held      <= 9'd0;
+      test_held     <= 1'b0;
+      polarity_held <= 1'b0;
+    end else if (accept) begin
+      code          <= amplitude;
+      duration_held <= duration;
+      gap_held      <= gap;
+      test_held     <= test_enable;
+      polarity_held <= test_polarity;
+    end
+
+  // OUTPUT REGISTERS
+  // Every output is decoded from the next state and registered, so the analog top sees no decode glitch.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      busy            <= 1'b0;
+      dac_enable      <= 1'b0;
+      recovery_enable <= 1'b1;
+      copy            <= 1'b0;
+      track           <= 1'b0;
+      sink_reset      <= 1'b1;
+      source_enable   <= 1'b0;
+      cathodic        <= 1'b0;
+      anodic          <= 1'b0;
+      cathodic_bus    <= 1'b0;
+      anodic_bus      <= 1'b0;
+    end else begin
+      busy            <= state_next != IDLE;
+      dac_enable      <= state_next != IDLE;
+      recovery_enable <= state_next == IDLE;
+      copy            <= (state_next == COPY) || (state_next == HOLD);
+      track           <= state_next == COPY;
+      sink_reset      <= (state_next == IDLE) || (state_next == WAKE) || (state_next == ANODIC);
+      source_enable   <= (state_next == COPY) || (state_next == HOLD) || (state_next == GAP)
+                         || (state_next == ANODIC);
+      cathodic        <= (state_next == CATHODIC) && !test_held;
+      anodic          <= (state_next == ANODIC) && !test_held;
+      cathodic_bus    <= (state_next == CATHODIC) && test_held && !polarity_held;
+      anodic_bus      <= (state_next == ANODIC) && test_held && polarity_held;
+    end
+
+endmodule
