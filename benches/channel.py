@@ -120,21 +120,28 @@ def inner(span):
     return start + 0.4 * length, end - 0.02 * length
 
 
-def main():
+def main(arguments):
+    """Figures of each run: NAME=FILE prints NAME_figure, a bare FILE prints figure."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     names = ["i(vsense)", "i(vvdd)", "i(vvddh)", "v(cathodic)", "v(anodic)"]
-    try:
-        time, columns = read_table(os.path.join(folder, "channel.dat"), names)
-        figures = pulse_figures(time, columns, vdd)
-    except (OSError, ValueError) as error:
-        print(f"channel.py: {error}", file=sys.stderr)
+    if not arguments:
+        print("channel.py: name the wrdata files", file=sys.stderr)
         return 1
-    for name, values in figures.items():
-        for value in values:
-            print(f"{name} = {value:.6g}")
+    lines = []
+    for argument in arguments:
+        prefix, _, path = argument.rpartition("=")
+        try:
+            time, columns = read_table(os.path.join(folder, path), names)
+            figures = pulse_figures(time, columns, vdd)
+        except (OSError, ValueError) as error:
+            print(f"channel.py: {error}", file=sys.stderr)
+            return 1
+        for name, values in figures.items():
+            lines += [f"{prefix + '_' if prefix else ''}{name} = {value:.6g}" for value in values]
+    print("\n".join(lines))
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -1,22 +1,25 @@
-ota_loop
+recovery buffer loop gain with the electrode and with ELEC open
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 vddh=5.0
 
 * SUPPLIES
 vhigh vddh 0 {vddh}
 vmid vmid 0 {vddh/2}
 
 * TAIL SINKS
-* Each loop has its own 255 nA source and diode, so one loop's injection cannot
-* reach the other through a shared gate. 10 GOhm beside each source costs 0.2%.
-ibias_electrode vddh bias_electrode 255n
-rbias_electrode vddh bias_electrode 10g
-cbias_electrode vddh bias_electrode 1p
-xdiode_electrode bias_electrode bias_electrode 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
-xsink_electrode tail_electrode bias_electrode 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
-ibias_open vddh bias_open 255n
-rbias_open vddh bias_open 10g
-cbias_open vddh bias_open 1p
-xdiode_open bias_open bias_open 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
-xsink_open tail_open bias_open 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+* Each loop has its own divider in the idle state, so one loop's injection cannot
+* reach the other through a shared bias. The divider's idle outputs return to VDDH.
+vvdd vdd 0 {vdd}
+vhi hi 0 {vdd}
+vlo lo 0 0
+iiref_electrode vdd iref_electrode 25.5u
+rrefout_electrode vdd iref_electrode 100meg
+crefout_electrode vdd iref_electrode 1p
+xdiv_electrode iref_electrode vddh vddh vddh tail_electrode lo lo lo lo lo lo lo lo lo hi vdd vddh 0 divider
+iiref_open vdd iref_open 25.5u
+rrefout_open vdd iref_open 100meg
+crefout_open vdd iref_open 1p
+xdiv_open iref_open vddh vddh vddh tail_open lo lo lo lo lo lo lo lo lo hi vdd vddh 0 divider
 
 * ELECTRODE LOOP
 * Middlebrook double injection between out and inn. vinject is the series voltage

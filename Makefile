@@ -1,0 +1,48 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+STAMP := build/.setup
+
+.PHONY: setup rtl benches channel sequencer pytest test clean
+
+# SET-UP
+$(STAMP): requirements.txt
+	apt-get update -qq && apt-get install -y -qq make patch >/dev/null
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@for tool in signoff ngspice iverilog vvp yosys; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	mkdir -p build && touch $@
+
+setup: $(STAMP)
+
+# RTL FOR D_COSIM
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s sequencer -o $@ $<
+
+rtl: build/rtl/sequencer.vvp
+
+# 1.8 V DEVICE STRESS PROBE
+build/lv/%.spice: benches/lv_devices.py benches/sequenced.spice $(wildcard cells/*.spice)
+	mkdir -p build/lv
+	$(PYTHON) benches/lv_devices.py $* benches/sequenced.spice cells/*.spice > $@
+
+benches: rtl build/lv/save.spice build/lv/check.spice
+
+# MAIN JOB
+channel: setup benches
+	signoff sim signoff/nonelle.toml channel --corner tt --samples 0
+
+sequencer: setup
+	bash benches/sequencer.sh
+
+# TESTS
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+test: pytest benches
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=$$?; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,80 @@
+* CHANNEL UNDER SEQUENCER CONTROL
+* The deck sets the amplitude code amp, the code amp_after written in its place
+* at tstep, and the fire time tfire. Duration 69 and gap 14 cycles give the
+* 50/10/50 us pulse at the 1.38 MHz bench clock.
+
+* BENCH CLOCK, RESET AND FIRE
+vclk clk 0 pulse(0 {vdd} 0 2n 2n 360.3n 724.6n)
+vrst rst_n 0 pwl(0 0 1u 0 1.002u {vdd})
+vfire fire 0 pwl(0 0 {tfire} 0 {tfire+2n} {vdd} {tfire+1.5u} {vdd} {tfire+1.502u} 0)
+vhi hi 0 {vdd}
+vlo lo 0 0
+va7 amp7 0 pwl(0 {vdd*(floor(amp/128)-2*floor(amp/256))} {tstep} {vdd*(floor(amp/128)-2*floor(amp/256))}
++ {tstep+2n} {vdd*(floor(amp_after/128)-2*floor(amp_after/256))})
+va6 amp6 0 pwl(0 {vdd*(floor(amp/64)-2*floor(amp/128))} {tstep} {vdd*(floor(amp/64)-2*floor(amp/128))}
++ {tstep+2n} {vdd*(floor(amp_after/64)-2*floor(amp_after/128))})
+va5 amp5 0 pwl(0 {vdd*(floor(amp/32)-2*floor(amp/64))} {tstep} {vdd*(floor(amp/32)-2*floor(amp/64))}
++ {tstep+2n} {vdd*(floor(amp_after/32)-2*floor(amp_after/64))})
+va4 amp4 0 pwl(0 {vdd*(floor(amp/16)-2*floor(amp/32))} {tstep} {vdd*(floor(amp/16)-2*floor(amp/32))}
++ {tstep+2n} {vdd*(floor(amp_after/16)-2*floor(amp_after/32))})
+va3 amp3 0 pwl(0 {vdd*(floor(amp/8)-2*floor(amp/16))} {tstep} {vdd*(floor(amp/8)-2*floor(amp/16))}
++ {tstep+2n} {vdd*(floor(amp_after/8)-2*floor(amp_after/16))})
+va2 amp2 0 pwl(0 {vdd*(floor(amp/4)-2*floor(amp/8))} {tstep} {vdd*(floor(amp/4)-2*floor(amp/8))}
++ {tstep+2n} {vdd*(floor(amp_after/4)-2*floor(amp_after/8))})
+va1 amp1 0 pwl(0 {vdd*(floor(amp/2)-2*floor(amp/4))} {tstep} {vdd*(floor(amp/2)-2*floor(amp/4))}
++ {tstep+2n} {vdd*(floor(amp_after/2)-2*floor(amp_after/4))})
+va0 amp0 0 pwl(0 {vdd*(floor(amp/1)-2*floor(amp/2))} {tstep} {vdd*(floor(amp/1)-2*floor(amp/2))}
++ {tstep+2n} {vdd*(floor(amp_after/1)-2*floor(amp_after/2))})
+
+* SEQUENCER
+* Registers come from Icarus through d_cosim. The input bridge has one threshold,
+* because a band between two makes Icarus see 0, x, 1 as two clock edges.
+.model seq_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n)
+.model seq_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+ain [clk rst_n fire hi lo amp7 amp6 amp5 amp4 amp3 amp2 amp1 amp0] [clk_d rst_d fire_d hi_d lo_d amp7_d amp6_d amp5_d amp4_d amp3_d amp2_d amp1_d amp0_d] seq_in
+aseq [clk_d rst_d fire_d amp7_d amp6_d amp5_d amp4_d amp3_d amp2_d amp1_d amp0_d lo_d lo_d hi_d lo_d lo_d lo_d hi_d lo_d hi_d lo_d lo_d lo_d lo_d lo_d hi_d hi_d hi_d lo_d lo_d lo_d]
++ [busy_q dac_enable_q recovery_enable_q code7_q code6_q code5_q code4_q code3_q code2_q code1_q code0_q copy_q track_q sink_reset_q source_enable_q cathodic_q anodic_q cathodic_bus_q anodic_bus_q] sequencer
+adac_busy [busy_q] [busy_a] seq_out
+adac_dac_enable [dac_enable_q] [dac_enable_a] seq_out
+adac_recovery_enable [recovery_enable_q] [recovery_enable_a] seq_out
+adac_code7 [code7_q] [code7_a] seq_out
+adac_code6 [code6_q] [code6_a] seq_out
+adac_code5 [code5_q] [code5_a] seq_out
+adac_code4 [code4_q] [code4_a] seq_out
+adac_code3 [code3_q] [code3_a] seq_out
+adac_code2 [code2_q] [code2_a] seq_out
+adac_code1 [code1_q] [code1_a] seq_out
+adac_code0 [code0_q] [code0_a] seq_out
+adac_copy [copy_q] [copy_a] seq_out
+adac_track [track_q] [track_a] seq_out
+adac_sink_reset [sink_reset_q] [sink_reset_a] seq_out
+adac_source_enable [source_enable_q] [source_enable_a] seq_out
+adac_cathodic [cathodic_q] [cathodic_a] seq_out
+adac_anodic [anodic_q] [anodic_a] seq_out
+adac_cathodic_bus [cathodic_bus_q] [cathodic_bus_a] seq_out
+adac_anodic_bus [anodic_bus_q] [anodic_bus_a] seq_out
+
+* Flip-flop output resistance ahead of the interface buffers.
+rq_dac_enable dac_enable_a dac_enable 500
+rq_recovery_enable recovery_enable_a recovery_enable 500
+rq_code7 code7_a code7 500
+rq_code6 code6_a code6 500
+rq_code5 code5_a code5 500
+rq_code4 code4_a code4 500
+rq_code3 code3_a code3 500
+rq_code2 code2_a code2 500
+rq_code1 code1_a code1 500
+rq_code0 code0_a code0 500
+rq_copy copy_a copy 500
+rq_track track_a track 500
+rq_sink_reset sink_reset_a sink_reset 500
+rq_source_enable source_enable_a source_enable 500
+rq_cathodic cathodic_a cathodic 500
+rq_anodic anodic_a anodic 500
+rq_cathodic_bus cathodic_bus_a cathodic_bus 500
+rq_anodic_bus anodic_bus_a anodic_bus 500
+
+xchan iref vmid elec tbus dac_enable recovery_enable code7 code6 code5 code4 code3 code2 code1 code0
++ copy track sink_reset source_enable cathodic anodic cathodic_bus anodic_bus vdd vddh 0 channel
+vtbus tbus 0 {vddh/2}

@@ -1,0 +1,45 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic runs.
+
+Master cascode bias too far from VDDH
+-------------------------------------
+
+The first master cascode bias diode (W/L 1/6) put the master units at a source-drain voltage of 0.66 V, which
+spent compliance headroom at the top of the electrode range for nothing. The diode was too long for the 2.55 uA
+bias. At 2/4 the units sit at 0.29 to 0.34 V over the three corners.
+
+Copy error from the sink cascode's DIBL
+---------------------------------------
+
+The first copier cascode was 160/0.5. Between the copy (sink node near 1.1 V) and the cathodic phase (sink node at
+2.5 V) drain-induced barrier lowering moved the copier's own drain by 30 mV, and the copy came out 1.4% high at tt.
+A 240/1 cascode holds the copier drain within 2 mV, and the copy error fell to 0.2%.
+
+Copier drain voltage spread over corners
+----------------------------------------
+
+A plain diode for the copier cascode gate set the copier's drain at 0.20 V at ss_cold and 0.46 V at ff_hot. The
+replica stack that replaced it (the cascode at 1/100 width over a triode device) narrows this to 0.27 to 0.54 V.
+The spread still costs bottom-end compliance at ff_hot and is not yet solved.
+
+Impact ionisation in the sink cascode
+-------------------------------------
+
+With the electrode near VDDH - 0.5 V in the cathodic phase, the single sink cascode stood 4.1 V and its impact
+ionisation current added 5 uA (2%) to the sink current, so the compliance deviation reached 2.02% at tt. A second
+cascode with its gate on VMID now takes the top 3 V, and the deviation fell to 0.71%.
+
+Double clock edges into the sequencer
+-------------------------------------
+
+The clock bridge into d_cosim first had separate low and high thresholds. Each rising clock edge then reached
+Icarus as 0 to x and x to 1, two rising edges, and the phases came out one cycle apart. The bridge now has one
+threshold at VDD/2.
+
+Sequencer simulation cannot be restarted
+----------------------------------------
+
+A deck that ran three cases with alterparam and reset failed on the second case, because libvvp refuses to run
+a second simulation in one ngspice process. Each case is now its own run, chosen by the rows' parameters.
