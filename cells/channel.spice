@@ -35,7 +35,7 @@ xls_anodic_bus anodic_bus_buf anodic_bus_h anodic_bus_hb vdd vddh vss level_shif
 xdiv iref iin ibp ibn ota_tail code7_buf code6_buf code5_buf code4_buf code3_buf code2_buf code1_buf code0_buf dac_enable_buf recovery_enable_buf vdd vddh vss divider
 
 * OUTPUT STAGE
-xout iin ibp ibn psrc nsnk elec vmid source_enable_h source_enable_hb copy_h copy_hb track_h track_hb
+xout iin ibp ibn psrc nsnk elec source_enable_h source_enable_hb copy_h copy_hb track_h track_hb
 + sink_reset_h sink_reset_hb cathodic_h cathodic_hb anodic_h anodic_hb vddh vss output_stage
 
 * TEST-BUS GATES

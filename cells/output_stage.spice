@@ -1,4 +1,4 @@
-.subckt output_stage iin ibp ibn psrc nsnk elec vmid source_enable source_enable_b copy copy_b track track_b
+.subckt output_stage iin ibp ibn psrc nsnk elec source_enable source_enable_b copy copy_b track track_b
 + sink_reset sink_reset_b cathodic cathodic_b anodic anodic_b vddh vss
 
 * MASTER, 1:10 WIDE-SWING PMOS CASCODE
@@ -44,9 +44,10 @@ xcc ncc vcasn nsc vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=24 ad=60 as=65 p
 
 * HIGH-VOLTAGE CASCODE
 * With ELEC near VDDH the copier cascode alone would see 4 V, where impact
-* ionisation adds 2% to the drain current. This device, its gate on VMID,
-* takes the top 3 V, and near the bottom of the range it is a 20 ohm switch.
-xhv nsnk vmid ncc vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=24 ad=60 as=65 pd=250 ps=270
+* ionisation adds 2% to the drain current. This device takes the top of it.
+* Its gate shares the master cascode bias, VDDH - 1.5 V, because a gate on
+* VMID held the copy diode below the copier's Vgs at ss_cold.
+xhv nsnk ibp ncc vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=24 ad=60 as=65 pd=250 ps=270
 
 * HOLD CAPACITOR
 * About 3.3 pF keeps the sampled-charge error near 0.3% and the droop negligible.
@@ -68,7 +69,7 @@ xrs ng sink_reset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0
 xbn1 ibn ibn vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 xbn2 vcasn ibn vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 xbn3 vcasn vcasn nbx vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=1 ad=1.2 as=1.2 pd=5.8 ps=5.8
-xbn4 nbx vcasn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=2 ad=0.4 as=0.4 pd=2.6 ps=2.6
+xbn4 nbx vcasn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=2 ad=0.55 as=0.55 pd=3.2 ps=3.2
 
 * COPY SWITCH
 * Both ends sit near 1 V in the copy, so one NMOS is enough.

@@ -43,3 +43,18 @@ Sequencer simulation cannot be restarted
 
 A deck that ran three cases with alterparam and reset failed on the second case, because libvvp refuses to run
 a second simulation in one ngspice process. Each case is now its own run, chosen by the rows' parameters.
+
+High-voltage cascode gate on VMID
+---------------------------------
+
+The high-voltage sink cascode first had its gate on VMID. At ss_cold VMID is 2.25 V, and the node below it could
+not rise past about 1.0 V, while the copier needs 1.09 V of gate drive for 254 uA. The diode loop closed at half
+the master current, the master went into triode, and the cathodic phase carried 127 uA (99% net charge). The gate
+now shares the master cascode bias, about VDDH - 1.5 V, which leaves the node free to 2.3 V and more.
+
+Copier drain too high at ff_hot
+-------------------------------
+
+With the replica's triode device at 0.8/2, the copier drain sat at 0.54 V at ff_hot, and the sink fell 2.2% at
+ELEC = 0.5 V because its cascode entered triode. At 1.1/2 the deviation is 1.64% at ff_hot. The bias spread over
+corners still eats most of the bottom-end margin.
