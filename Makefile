@@ -7,7 +7,7 @@ STAMP := build/.setup
 # SET-UP
 $(STAMP): requirements.txt
 	apt-get update -qq && apt-get install -y -qq make patch >/dev/null
-	$(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
 	@for tool in signoff ngspice iverilog vvp yosys; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	mkdir -p build && touch $@
