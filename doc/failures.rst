@@ -58,3 +58,32 @@ Copier drain too high at ff_hot
 With the replica's triode device at 0.8/2, the copier drain sat at 0.54 V at ff_hot, and the sink fell 2.2% at
 ELEC = 0.5 V because its cascode entered triode. At 1.1/2 the deviation is 1.64% at ff_hot. The bias spread over
 corners still eats most of the bottom-end margin.
+
+Series ladder units in the kit model
+------------------------------------
+
+With identical 8/4 units in the R-2R ladder, the MSB did not divide exactly even with both terminals pinched off,
+and DNL came out at 6.5 LSB at tt. In the kit's nfet_01v8 model a series pair of units does not behave like one
+device of twice the length (8% off in moderate inversion). The series widths are now trimmed at tt, which gives
+0.02 LSB with nominal devices and 19 of 20 passing seeds. The trim is fitted to the model, so it is only as good
+as the model's series composition.
+
+Code step while the ladder runs
+-------------------------------
+
+A code step while dac_enable is high put 3.2 V (tt) to 3.4 V (ff_hot) on the idle terminal's 1.8 V switches.
+Slower switch drivers and terminal clamps did not cure it. The code is therefore changed only while dac_enable is
+low or at its rising edge, which is where the sequencer loads it. The channel bench holds the largest 1.8 V device
+voltage to 1.95 V over the pulse.
+
+Fast copy-switch edge
+---------------------
+
+A fast edge on the ladder copy switch shared the copy drain's charge with the floating ladder and kicked leg nodes
+to about 2.9 V. The switch gate now rises over about 60 ns through long limiting devices.
+
+Recovery tail 9.5% low
+----------------------
+
+The tail of ten series units carries 231 nA instead of 255 nA, for the same series-composition error of the model.
+It is inside the recovery window of 150 to 350 nA, so it was left as it is.
