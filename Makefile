@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.setup
 
-.PHONY: setup rtl benches channel sequencer pytest test clean
+.PHONY: setup rtl benches layout channel sequencer pytest test clean
 
 # SET-UP
 $(STAMP): requirements.txt
@@ -27,6 +27,18 @@ build/lv/%.spice: benches/lv_devices.py benches/sequenced.spice $(wildcard cells
 	$(PYTHON) benches/lv_devices.py $* benches/sequenced.spice cells/*.spice > $@
 
 benches: rtl build/lv/save.spice build/lv/check.spice
+
+# LAYOUT
+# Each script draws one block with the kit's device generators and writes its GDS into build/layout.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := output_stage recovery_ota
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null || { cat build/layout/$*.log >&2; exit 1; }
+	test -s $@
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # MAIN JOB
 channel: setup benches

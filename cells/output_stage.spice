@@ -51,7 +51,11 @@ xhv nsnk ibp ncc vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=24 ad=60 as=65 pd
 
 * HOLD CAPACITOR
 * About 3.3 pF keeps the sampled-charge error near 0.3% and the droop negligible.
-xch ng vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* Four 20 x 20 um units, because the kit's MIM generator stops at 30 um a side.
+xch0 ng vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xch1 ng vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xch2 ng vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xch3 ng vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * TRACK SWITCH AND HALF-SIZE DUMMY
 * The switch closes the copier's diode loop at the cascode drain, so the
