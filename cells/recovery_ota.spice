@@ -5,13 +5,23 @@
 * effect puts Vgs near 1.1 to 1.3 V, which holds the tail node between 1.1 and
 * 2.5 V with ELEC at VMID +/- 1 V. W/L 20 keeps the pair in weak inversion. Its
 * capacitance sets a Gm pole near 3 MHz, so the area is not made larger.
-xm1 mirror inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
-xm2 out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
+* Each side is two 20/2 fingers in the row D A B B A D (A is xm1, B is xm2).
+xm1a mirror inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1b mirror inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2a out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2b out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdn1 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdn2 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * PMOS MIRROR
 * Long and narrow, so it runs in moderate inversion. There it matches better and
 * its output moves less with drain voltage. It sets most of the random offset.
-xm3 mirror mirror vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1 as=1 pd=5 ps=5
-xm4 out mirror vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1 as=1 pd=5 ps=5
+* Each side is two 1/16 fingers in the row D A B B A D (A is xm3, B is xm4).
+xm3a mirror mirror vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3b mirror mirror vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4a out mirror vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4b out mirror vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp1 vddh vddh vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp2 vddh vddh vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends recovery_ota
