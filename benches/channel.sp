@@ -12,12 +12,20 @@ one full-scale biphasic pulse of the whole channel under sequencer control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vsense) i(vvdd) i(vvddh) v(cathodic) v(anodic)
+save i(vsense) i(vvdd) i(vvddh) v(cathodic) v(anodic) v(elec) v(vmid)
 
 * 1.8 V DEVICE STRESS
 * The probe lines are made from the cell netlists by benches/lv_devices.py.
 .include build/lv/save.spice
-tran 5n 130u
+* A 50 ns step ceiling, because the 5 ns default held every step to 5 ns over the flat phases.
+* Edges still get short steps from the truncation error and the digital breakpoints.
+tran 5n 130u 0 50n
+
+* ELECTRODE AT FIRE
+meas tran elec_fire find v(elec) at=$&tfire
+meas tran vmid_fire find v(vmid) at=$&tfire
+let elec_offset_mv = 1000*abs(elec_fire - vmid_fire)
+print elec_offset_mv
 .include build/lv/check.spice
 wrdata channel.dat i(vsense) i(vvdd) i(vvddh) v(cathodic) v(anodic)
 .endc

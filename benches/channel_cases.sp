@@ -16,8 +16,16 @@ a pulse fired from a long idle at a chosen code, with a code written during GAP
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vsense) i(vvdd) i(vvddh) v(cathodic) v(anodic)
-tran 5n 130u
+save i(vsense) i(vvdd) i(vvddh) v(cathodic) v(anodic) v(elec) v(vmid)
+* A 50 ns step ceiling, because the 5 ns default held every step to 5 ns over the flat phases.
+* Edges still get short steps from the truncation error and the digital breakpoints.
+tran 5n 130u 0 50n
+
+* ELECTRODE AT FIRE
+meas tran elec_fire find v(elec) at=$&tfire
+meas tran vmid_fire find v(vmid) at=$&tfire
+let elec_offset_mv = 1000*abs(elec_fire - vmid_fire)
+print elec_offset_mv
 wrdata case.dat i(vsense) i(vvdd) i(vvddh) v(cathodic) v(anodic)
 .endc
 .end

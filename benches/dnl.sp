@@ -23,23 +23,25 @@ bcode0 bit0 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2)
 vhi hi 0 {vdd}
 vlo lo 0 0
 
-* CHANNEL
-* The master drives the test bus at mid-supply, as a tester reads it. Its ten
-* units carry ten copies of the divider output, so one LSB is 0.996 uA.
-.include cells/channel.spice
-xchan iref vmid elec tbus hi lo bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0
-+ lo lo hi hi lo lo lo hi vdd vddh 0 channel
+* DIVIDER AND MASTER
+* The master drives a source at mid-supply through its anodic switch, as it drives the electrode,
+* and its ten units carry ten copies of the divider output, so one LSB is 0.996 uA. The copier is
+* held off. The rest of the channel is left out, because its latches cost gmin stepping at every
+* code and move no current here.
+vvddh_controls high 0 {vddh}
+xdiv iref iin ibp ibn iota bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 hi lo vdd vddh 0 divider
+xout iin ibp ibn psrc nsnk elec high 0 lo high lo high high 0 lo high high 0 vddh 0 output_stage
 vvmid vmid 0 {vddh/2}
 velec elec vmid 0
-vtbus tbus 0 {vddh/2}
+vtail vddh iota 0
 
 .control
 set num_threads=1
-save i(vtbus)
+save i(velec)
 dc vcode 0 255 1
 set wr_singlescale
 set wr_vecnames
-let master_current = i(vtbus)
+let master_current = i(velec)
 wrdata dnl_currents.txt master_current
 let full_scale_ua = master_current[255] * 1e6
 echo "full_scale_ua = $&full_scale_ua"

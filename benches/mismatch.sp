@@ -27,7 +27,7 @@ set num_threads=1
 save i(vsense)
 let tg1 = tgapst - 1u
 let te1 = tend - 1u
-tran 5n $&tend
+tran 5n $&tend 0 50n
 meas tran isink avg i(vsense) from=$&tg1 to=$&tgapst
 meas tran isource avg i(vsense) from=$&te1 to=$&tend
 let polarity_pct = 100*(-isink-isource)/isource

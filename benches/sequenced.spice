@@ -75,6 +75,13 @@ rq_anodic anodic_a anodic 500
 rq_cathodic_bus cathodic_bus_a cathodic_bus 500
 rq_anodic_bus anodic_bus_a anodic_bus 500
 
+* IDLE START
+* At the operating point every d_cosim output is still 0, which would leave the recovery buffer off
+* and the electrode wherever leakage puts it. Holding the two controls that are high in IDLE at the
+* operating point starts the run in IDLE with the electrode at the buffer's settled point.
+.ic v(recovery_enable)={vdd} v(sink_reset)={vdd}
+.csparam tfire={tfire}
+
 xchan iref vmid elec tbus dac_enable recovery_enable code7 code6 code5 code4 code3 code2 code1 code0
 + copy track sink_reset source_enable cathodic anodic cathodic_bus anodic_bus vdd vddh 0 channel
 vtbus tbus 0 {vddh/2}

@@ -56,7 +56,7 @@ foreach code 255 5
     alterparam c1=0
     reset
   end
-  tran 5n $&tstop
+  tran 5n $&tstop 0 50n
   meas tran icat avg i(vsense) from=$&g0 to=$&tgapst
   meas tran ian avg i(vsense) from=$&e0 to=$&tend
   meas tran ibuscat avg i(vtbus) from=$&gs1 to=$&g1
