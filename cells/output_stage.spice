@@ -4,50 +4,50 @@
 * MASTER, 1:10 WIDE-SWING PMOS CASCODE
 * Unit W/L 60/1 runs 25.4 uA at full scale with Vdsat near 0.13 V, which leaves
 * compliance at VDDH - 0.5 V. The input cascode sets the same Vds on every unit.
-xmi psi iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xci iin ibp psi vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xmo0 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xmo1 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xmo2 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xmo3 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xmo4 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xmo5 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xmo6 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xmo7 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xmo8 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xmo9 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xco0 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xco1 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xco2 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xco3 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xco4 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xco5 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xco6 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xco7 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xco8 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
-xco9 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=18 as=24 pd=68 ps=92
+xmi psi iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xci iin ibp psi vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xmo0 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xmo1 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xmo2 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xmo3 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xmo4 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xmo5 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xmo6 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xmo7 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xmo8 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xmo9 psm iin vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xco0 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xco1 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xco2 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xco3 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xco4 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xco5 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xco6 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xco7 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xco8 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xco9 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 
 * MASTER CASCODE BIAS
 * ibp is the cascode gate itself. The divider sinks IREF/10 through this long
 * diode, which sits one Vdsat plus margin below the cascode gate voltage.
-xbp ibp ibp vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xbp ibp ibp vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SOURCE ENABLE
 * Wide so its drop stays under 30 mV at 254 uA.
-xsen psrc source_enable_b pdrv vddh sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=20 as=25 pd=90 ps=110
+xsen psrc source_enable_b pdrv vddh sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * COPIER, NMOS WITH CASCODE AND HELD GATE
 * W/L 80/1 puts Vdsat near 0.2 V, so gm/I stays low and each fF of charge
 * on the held gate moves the copy less.
-xcn nsc ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=20 as=25 pd=90 ps=110
-xcc ncc vcasn nsc vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=24 ad=60 as=65 pd=250 ps=270
+xcn nsc ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xcc ncc vcasn nsc vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
 
 * HIGH-VOLTAGE CASCODE
 * With ELEC near VDDH the copier cascode alone would see 4 V, where impact
 * ionisation adds 2% to the drain current. This device takes the top of it.
 * Its gate shares the master cascode bias, VDDH - 1.5 V, because a gate on
 * VMID held the copy diode below the copier's Vgs at ss_cold.
-xhv nsnk ibp ncc vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=24 ad=60 as=65 pd=250 ps=270
+xhv nsnk ibp ncc vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
 
 * HOLD CAPACITOR
 * About 3.3 pF keeps the sampled-charge error near 0.3% and the droop negligible.
@@ -60,11 +60,11 @@ xch3 ng vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * TRACK SWITCH AND HALF-SIZE DUMMY
 * The switch closes the copier's diode loop at the cascode drain, so the
 * copier's own drain sits at the same voltage in the copy and in the phase.
-xtk ncc track ng vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68
-xtd ng track_b ng vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xtk ncc track ng vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtd ng track_b ng vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.37 as=0.37 pd=3.97 ps=3.97
 
 * GATE RESET
-xrs ng sink_reset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xrs ng sink_reset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * COPIER CASCODE BIAS
 * ibn is turned round by a PMOS pair into a replica stack. The top diode is the
@@ -77,13 +77,13 @@ xbn4 nbx vcasn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=2 ad=0.55 as=0.55 pd
 
 * COPY SWITCH
 * Both ends sit near 1 V in the copy, so one NMOS is enough.
-xscp psrc copy nsnk vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=2.5 as=5 pd=12 ps=22
+xscp psrc copy nsnk vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * STEERING SWITCHES
 * Transmission gates, because ELEC spans 0.5 V to VDDH - 0.5 V in either phase.
-xcan nsnk cathodic elec vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5 as=10 pd=22 ps=44
-xcap nsnk cathodic_b elec vddh sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=10 as=20 pd=44 ps=88
-xann psrc anodic elec vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5 as=10 pd=22 ps=44
-xanp psrc anodic_b elec vddh sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=10 as=20 pd=44 ps=88
+xcan nsnk cathodic elec vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xcap nsnk cathodic_b elec vddh sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xann psrc anodic elec vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xanp psrc anodic_b elec vddh sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 .ends output_stage
