@@ -41,7 +41,7 @@ build/layout/%.gds: layout/%.tcl
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # MAIN JOB
-channel: setup benches
+channel: setup benches layout
 	signoff sim signoff/nonelle.toml channel --corner tt --samples 0
 
 sequencer: setup
@@ -51,7 +51,7 @@ sequencer: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-test: pytest benches
+test: pytest benches layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=$$?; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
