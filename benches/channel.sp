@@ -28,5 +28,8 @@ let elec_offset_mv = 1000*abs(elec_fire - vmid_fire)
 print elec_offset_mv
 .include build/lv/check.spice
 wrdata channel.dat i(vsense) i(vvdd) i(vvddh) v(cathodic) v(anodic)
+
+* CPU TIME OF THE ANALYSES
+rusage time
 .endc
 .end

@@ -27,5 +27,8 @@ meas tran vmid_fire find v(vmid) at=$&tfire
 let elec_offset_mv = 1000*abs(elec_fire - vmid_fire)
 print elec_offset_mv
 wrdata case.dat i(vsense) i(vvdd) i(vvddh) v(cathodic) v(anodic)
+
+* CPU TIME OF THE ANALYSES
+rusage time
 .endc
 .end

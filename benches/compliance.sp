@@ -52,5 +52,8 @@ let d2 = abs(iamin-iamid)
 let deviation_pct = 100*((d1 gt d2)*d1 + (d1 le d2)*d2)/abs(iamid)
 print deviation_pct
 print icmid iamid
+
+* CPU TIME OF THE ANALYSES
+rusage time
 .endc
 .end

@@ -45,6 +45,9 @@ let master_current = i(velec)
 wrdata dnl_currents.txt master_current
 let full_scale_ua = master_current[255] * 1e6
 echo "full_scale_ua = $&full_scale_ua"
+
+* CPU TIME OF THE ANALYSES
+rusage time
 .endc
 
 .end

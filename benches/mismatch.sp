@@ -32,5 +32,8 @@ meas tran isink avg i(vsense) from=$&tg1 to=$&tgapst
 meas tran isource avg i(vsense) from=$&te1 to=$&tend
 let polarity_pct = 100*(-isink-isource)/isource
 print polarity_pct
+
+* CPU TIME OF THE ANALYSES
+rusage time
 .endc
 .end

@@ -81,5 +81,8 @@ let margin_electrode = 180 + phase_at_unity_electrode
 let margin_open = 180 + phase_at_unity_open
 echo "phase_margin_deg = $&margin_electrode"
 echo "phase_margin_deg = $&margin_open"
+
+* CPU TIME OF THE ANALYSES
+rusage time
 .endc
 .end

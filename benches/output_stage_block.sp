@@ -100,5 +100,8 @@ print deviation_pct
 let sink_ua = -1e6*icmid
 let source_ua = 1e6*iamid
 print sink_ua source_ua
+
+* CPU TIME OF THE ANALYSES
+rusage time
 .endc
 .end

@@ -46,5 +46,8 @@ let current_na = 1e9*abs(iabove)
 print current_na
 let signs_opposed = (ibelow*iabove) lt 0
 print signs_opposed
+
+* CPU TIME OF THE ANALYSES
+rusage time
 .endc
 .end

@@ -67,5 +67,8 @@ foreach code 255 5
   print error_pct
   echo "code $code: electrode $&icat $&ian bus $&ibuscat $&ibusan"
 end
+
+* CPU TIME OF THE ANALYSES
+rusage time
 .endc
 .end
