@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 BAND = 0.05
+EDGE_WINDOW = 2e-6
 
 
 def trapezoid(values, time):
@@ -84,6 +85,14 @@ def phase_figures(time, current, span, quiet):
     return amplitude, rise, fall
 
 
+def edge_charge(time, current, span, amplitude):
+    """Charge beyond the settled phase current over the first EDGE_WINDOW of a phase."""
+    start, end = span
+    window = min(EDGE_WINDOW, 0.4 * (end - start))
+    inside = (time >= start) & (time <= start + window)
+    return trapezoid(current[inside] - amplitude, time[inside])
+
+
 def pulse_figures(time, columns, vdd):
     current = columns["i(vsense)"]
     cathodic = high_spans(time, columns["v(cathodic)"], vdd / 2)
@@ -101,6 +110,8 @@ def pulse_figures(time, columns, vdd):
     end = anodic[0][1] + 1e-6
     phase_charge = -integral(time, current, cathodic[0][0] - 0.5e-6, cathodic[0][1] + 0.5e-6)
     net = integral(time, current, start, end)
+    cat_edge = edge_charge(time, current, cathodic[0], cat_amp)
+    an_edge = edge_charge(time, current, anodic[0], an_amp)
     supply = -(columns["i(vvdd)"] + columns["i(vvddh)"])
     cat_supply = window_mean(time, supply, *inner(cathodic[0]))
     an_supply = window_mean(time, supply, *inner(anodic[0])) - window_mean(time, current, *inner(anodic[0]))
@@ -111,6 +122,9 @@ def pulse_figures(time, columns, vdd):
         "settle_ns": [cat_rise * 1e9, cat_fall * 1e9, an_rise * 1e9, an_fall * 1e9],
         "overhead_ua": [cat_supply * 1e6, an_supply * 1e6],
         "phase_charge_nc": [phase_charge * 1e9],
+        "cathodic_edge_pc": [abs(cat_edge) * 1e12],
+        "anodic_edge_pc": [abs(an_edge) * 1e12],
+        "edge_signed_pc": [cat_edge * 1e12, an_edge * 1e12],
     }
 
 

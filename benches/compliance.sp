@@ -25,6 +25,10 @@ vtbus tbus 0 {vddh/2}
 vforce elec 0 pwl(0 {vddh/2} {tcatst+2u} {vddh/2} {tcatst+2.1u} {vlow} {tcatst+22u} {vhigh}
 + {tanst+2u} {vhigh} {tanst+2.1u} {vlow} {tanst+22u} {vhigh} {tend+1u} {vddh/2})
 
+* Gear integration, because trapezoidal steps of 10 ns ring after the jump to 0.5 V and read
+* 1.84% at ff_hot where 1 ns steps and gear both give 1.55%.
+.option method=gear
+
 .csparam tcatst={tcatst} tanst={tanst} tend={tend}
 
 .control

@@ -82,3 +82,25 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     short.write_text("time i(vsense) v(cathodic)\n0 1 2\n1 2\n")
     with pytest.raises(ValueError):
         channel.read_table(short, names)
+
+
+def add_spike(time, columns, start, charge, width=100e-9):
+    """A square current spike of the given charge at the start of a phase."""
+    on = (time >= start) & (time < start + width)
+    columns["i(vsense)"] = columns["i(vsense)"] + np.where(on, charge / width, 0.0)
+
+
+def test_edge_charge_is_the_lag_of_a_clean_edge():
+    time, columns = pulse(cathodic=5e-6, anodic=5e-6, tau=40e-9)
+    figures = channel.pulse_figures(time, columns, VDD)
+    assert figures["edge_signed_pc"] == pytest.approx([5e-6 * 40e-9 * 1e12, -5e-6 * 40e-9 * 1e12], rel=0.15)
+
+
+def test_edge_charge_sees_a_dump_at_each_edge():
+    time, columns = pulse(cathodic=5e-6, anodic=5e-6, tau=1e-9)
+    add_spike(time, columns, 65e-6, 3e-12)
+    add_spike(time, columns, 5e-6, -1e-12)
+    figures = channel.pulse_figures(time, columns, VDD)
+    assert figures["anodic_edge_pc"][0] == pytest.approx(3.0, rel=0.1)
+    assert figures["cathodic_edge_pc"][0] == pytest.approx(1.0, rel=0.15)
+    assert figures["edge_signed_pc"][0] < 0 < figures["edge_signed_pc"][1]
