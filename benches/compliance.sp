@@ -17,7 +17,7 @@ vc_code code 0 {vdd}
 vc_off off 0 0
 
 xchan iref vmid elec tbus dac_enable recovery_enable code code code code code code code code
-+ copy track sink_reset source_enable cathodic anodic off off vdd vddh 0 channel
++ copy track sink_reset source_enable cathodic anodic off off park vdd vddh 0 channel
 vtbus tbus 0 {vddh/2}
 
 * FORCED ELECTRODE

@@ -30,7 +30,7 @@ vlo lo 0 0
 * code and move no current here.
 vvddh_controls high 0 {vddh}
 xdiv iref iin ibp ibn iota bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 hi lo vdd vddh 0 divider
-xout iin ibp ibn psrc nsnk elec high 0 lo high lo high high 0 lo high high 0 vddh 0 output_stage
+xout iin ibp ibn psrc nsnk elec high 0 lo high lo high high 0 lo high high 0 lo high vmid vddh 0 output_stage
 vvmid vmid 0 {vddh/2}
 velec elec vmid 0
 vtail vddh iota 0

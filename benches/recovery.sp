@@ -10,7 +10,7 @@ vc_hi hi 0 {vdd}
 vc_lo lo 0 0
 
 xchan iref vmid elec tbus lo hi lo lo lo lo lo lo lo lo
-+ lo lo hi lo lo lo lo lo vdd vddh 0 channel
++ lo lo hi lo lo lo lo lo lo vdd vddh 0 channel
 vtbus tbus 0 {vddh/2}
 
 * FORCED ELECTRODE

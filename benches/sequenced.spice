@@ -34,7 +34,7 @@ va0 amp0 0 pwl(0 {vdd*(floor(amp/1)-2*floor(amp/2))} {tstep} {vdd*(floor(amp/1)-
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 ain [clk rst_n fire hi lo amp7 amp6 amp5 amp4 amp3 amp2 amp1 amp0] [clk_d rst_d fire_d hi_d lo_d amp7_d amp6_d amp5_d amp4_d amp3_d amp2_d amp1_d amp0_d] seq_in
 aseq [clk_d rst_d fire_d amp7_d amp6_d amp5_d amp4_d amp3_d amp2_d amp1_d amp0_d lo_d lo_d hi_d lo_d lo_d lo_d hi_d lo_d hi_d lo_d lo_d lo_d lo_d lo_d hi_d hi_d hi_d lo_d lo_d lo_d]
-+ [busy_q dac_enable_q recovery_enable_q code7_q code6_q code5_q code4_q code3_q code2_q code1_q code0_q copy_q track_q sink_reset_q source_enable_q cathodic_q anodic_q cathodic_bus_q anodic_bus_q] sequencer
++ [busy_q dac_enable_q recovery_enable_q code7_q code6_q code5_q code4_q code3_q code2_q code1_q code0_q copy_q track_q sink_reset_q source_enable_q cathodic_q anodic_q cathodic_bus_q anodic_bus_q park_q] sequencer
 adac_busy [busy_q] [busy_a] seq_out
 adac_dac_enable [dac_enable_q] [dac_enable_a] seq_out
 adac_recovery_enable [recovery_enable_q] [recovery_enable_a] seq_out
@@ -54,6 +54,7 @@ adac_cathodic [cathodic_q] [cathodic_a] seq_out
 adac_anodic [anodic_q] [anodic_a] seq_out
 adac_cathodic_bus [cathodic_bus_q] [cathodic_bus_a] seq_out
 adac_anodic_bus [anodic_bus_q] [anodic_bus_a] seq_out
+adac_park [park_q] [park_a] seq_out
 
 * Flip-flop output resistance ahead of the interface buffers.
 rq_dac_enable dac_enable_a dac_enable 500
@@ -74,6 +75,7 @@ rq_cathodic cathodic_a cathodic 500
 rq_anodic anodic_a anodic 500
 rq_cathodic_bus cathodic_bus_a cathodic_bus 500
 rq_anodic_bus anodic_bus_a anodic_bus 500
+rq_park park_a park 500
 
 * IDLE START
 * At the operating point every d_cosim output is still 0, which would leave the recovery buffer off
@@ -83,5 +85,5 @@ rq_anodic_bus anodic_bus_a anodic_bus 500
 .csparam tfire={tfire}
 
 xchan iref vmid elec tbus dac_enable recovery_enable code7 code6 code5 code4 code3 code2 code1 code0
-+ copy track sink_reset source_enable cathodic anodic cathodic_bus anodic_bus vdd vddh 0 channel
++ copy track sink_reset source_enable cathodic anodic cathodic_bus anodic_bus park vdd vddh 0 channel
 vtbus tbus 0 {vddh/2}

@@ -14,7 +14,7 @@ module sequencer_reset_tb;
   logic       test_polarity = 1'b0;
 
   wire        busy, dac_enable, recovery_enable, copy, track, sink_reset, source_enable;
-  wire        cathodic, anodic, cathodic_bus, anodic_bus;
+  wire        cathodic, anodic, cathodic_bus, anodic_bus, park;
   wire  [7:0] code;
 
   sequencer dut (
@@ -22,20 +22,21 @@ module sequencer_reset_tb;
       .test_enable(test_enable), .test_polarity(test_polarity), .busy(busy), .dac_enable(dac_enable),
       .recovery_enable(recovery_enable), .code(code), .copy(copy), .track(track),
       .sink_reset(sink_reset), .source_enable(source_enable), .cathodic(cathodic), .anodic(anodic),
-      .cathodic_bus(cathodic_bus), .anodic_bus(anodic_bus)
+      .cathodic_bus(cathodic_bus), .anodic_bus(anodic_bus), .park(park)
   );
 
   always #(PERIOD / 2) clk = !clk;
 
   // UNKNOWN OUTPUTS
   // An output counts once, however many checks find it unknown.
-  bit [11:0] unknown = '0;
+  bit [12:0] unknown = '0;
 
   task automatic check(string when);
-    logic [18:0] outputs;
+    logic [19:0] outputs;
     outputs = {busy, dac_enable, recovery_enable, code, copy, track, sink_reset, source_enable, cathodic,
-               anodic, cathodic_bus, anodic_bus};
+               anodic, cathodic_bus, anodic_bus, park};
     if ($isunknown(outputs)) $display("unknown output %s: %b", when, outputs);
+    unknown[12] |= $isunknown(park);
     unknown[11] |= $isunknown(busy);
     unknown[10] |= $isunknown(dac_enable);
     unknown[9]  |= $isunknown(recovery_enable);

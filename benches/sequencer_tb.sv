@@ -19,7 +19,7 @@ module sequencer_tb;
   logic       test_polarity;
 
   wire        busy, dac_enable, recovery_enable, copy, track, sink_reset, source_enable;
-  wire        cathodic, anodic, cathodic_bus, anodic_bus;
+  wire        cathodic, anodic, cathodic_bus, anodic_bus, park;
   wire  [7:0] code;
 
   sequencer dut (
@@ -27,7 +27,7 @@ module sequencer_tb;
       .test_enable(test_enable), .test_polarity(test_polarity), .busy(busy), .dac_enable(dac_enable),
       .recovery_enable(recovery_enable), .code(code), .copy(copy), .track(track),
       .sink_reset(sink_reset), .source_enable(source_enable), .cathodic(cathodic), .anodic(anodic),
-      .cathodic_bus(cathodic_bus), .anodic_bus(anodic_bus)
+      .cathodic_bus(cathodic_bus), .anodic_bus(anodic_bus), .park(park)
   );
 
   always #(PERIOD / 2) clk = !clk;
@@ -47,7 +47,7 @@ module sequencer_tb;
   bit       model_fire_seen;
 
   function automatic int pulse_cycles();
-    return 8 + 4 + 1 + 2 * model_duration + model_gap;
+    return 8 + 4 + 2 + 2 * model_duration + model_gap;
   endfunction
 
   function automatic phase_t model_phase();
@@ -55,7 +55,7 @@ module sequencer_tb;
     if (!model_busy) return P_IDLE;
     edge_copy     = 8;
     edge_hold     = edge_copy + 4;
-    edge_cathodic = edge_hold + 1;
+    edge_cathodic = edge_hold + 2;
     edge_gap      = edge_cathodic + model_duration;
     edge_anodic   = edge_gap + model_gap;
     if (model_cycle < edge_copy) return P_WAKE;
@@ -129,7 +129,7 @@ module sequencer_tb;
       P_COPY:     return 7'b1101110;
       P_HOLD:     return 7'b1101100;
       P_CATHODIC: return 7'b1100000;
-      P_GAP:      return 7'b1101000;
+      P_GAP:      return 7'b1101100;
       P_ANODIC:   return 7'b1101001;
       default:    return 7'b0000000;
     endcase
@@ -175,6 +175,7 @@ module sequencer_tb;
     compare("cathodic_bus", cathodic_bus, cathodic_test_bus);
     compare("anodic", anodic, anodic_electrode);
     compare("anodic_bus", anodic_bus, anodic_test_bus);
+    compare("park", park, (phase == P_GAP) || (phase == P_HOLD && model_cycle == 8 + 4 + 1));
     compare("code", code, model_code);
   endtask
 

@@ -31,7 +31,7 @@ vc1 code1 0 {vdd*c1}
 vc0 code0 0 {vdd*c0}
 
 xchan iref vmid elec tbus dac_enable recovery_enable code7 code6 code5 code4 code3 code2 code1 code0
-+ copy track sink_reset source_enable cathodic anodic cathodic_bus anodic_bus vdd vddh 0 channel
++ copy track sink_reset source_enable cathodic anodic cathodic_bus anodic_bus park vdd vddh 0 channel
 vtbus tbus 0 {vddh/2}
 
 .csparam tgapst={tgapst} tend={tend} tper={tper}

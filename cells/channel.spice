@@ -1,5 +1,5 @@
 .subckt channel iref vmid elec tbus dac_enable recovery_enable code7 code6 code5 code4 code3 code2 code1 code0
-+ copy track sink_reset source_enable cathodic anodic cathodic_bus anodic_bus vdd vddh vss
++ copy track sink_reset source_enable cathodic anodic cathodic_bus anodic_bus park vdd vddh vss
 
 * INTERFACE BUFFERS
 xb_dac_enable dac_enable vss vss vdd vdd dac_enable_buf sky130_fd_sc_hd__buf_2
@@ -14,29 +14,33 @@ xb_code1 code1 vss vss vdd vdd code1_buf sky130_fd_sc_hd__buf_2
 xb_code0 code0 vss vss vdd vdd code0_buf sky130_fd_sc_hd__buf_2
 xb_copy copy vss vss vdd vdd copy_buf sky130_fd_sc_hd__buf_2
 xb_track track vss vss vdd vdd track_buf sky130_fd_sc_hd__buf_2
-xb_sink_reset sink_reset vss vss vdd vdd sink_reset_buf sky130_fd_sc_hd__buf_2
+* sink_reset is inverted here and its shifter's outputs are swapped, so the VDD-absent hold
+* of the shifter leaves it high and the copier gate at VSS.
+xb_sink_reset sink_reset vss vss vdd vdd sink_reset_b_buf sky130_fd_sc_hd__inv_2
 xb_source_enable source_enable vss vss vdd vdd source_enable_buf sky130_fd_sc_hd__buf_2
 xb_cathodic cathodic vss vss vdd vdd cathodic_buf sky130_fd_sc_hd__buf_2
 xb_anodic anodic vss vss vdd vdd anodic_buf sky130_fd_sc_hd__buf_2
 xb_cathodic_bus cathodic_bus vss vss vdd vdd cathodic_bus_buf sky130_fd_sc_hd__buf_2
 xb_anodic_bus anodic_bus vss vss vdd vdd anodic_bus_buf sky130_fd_sc_hd__buf_2
+xb_park park vss vss vdd vdd park_buf sky130_fd_sc_hd__buf_2
 
 * LEVEL SHIFTERS
 xls_copy copy_buf copy_h copy_hb vdd vddh vss level_shifter
 xls_track track_buf track_h track_hb vdd vddh vss level_shifter
-xls_sink_reset sink_reset_buf sink_reset_h sink_reset_hb vdd vddh vss level_shifter
+xls_sink_reset sink_reset_b_buf sink_reset_hb sink_reset_h vdd vddh vss level_shifter
 xls_source_enable source_enable_buf source_enable_h source_enable_hb vdd vddh vss level_shifter
 xls_cathodic cathodic_buf cathodic_h cathodic_hb vdd vddh vss level_shifter
 xls_anodic anodic_buf anodic_h anodic_hb vdd vddh vss level_shifter
 xls_cathodic_bus cathodic_bus_buf cathodic_bus_h cathodic_bus_hb vdd vddh vss level_shifter
 xls_anodic_bus anodic_bus_buf anodic_bus_h anodic_bus_hb vdd vddh vss level_shifter
+xls_park park_buf park_h park_hb vdd vddh vss level_shifter
 
 * DIVIDER
 xdiv iref iin ibp ibn ota_tail code7_buf code6_buf code5_buf code4_buf code3_buf code2_buf code1_buf code0_buf dac_enable_buf recovery_enable_buf vdd vddh vss divider
 
 * OUTPUT STAGE
 xout iin ibp ibn psrc nsnk elec source_enable_h source_enable_hb copy_h copy_hb track_h track_hb
-+ sink_reset_h sink_reset_hb cathodic_h cathodic_hb anodic_h anodic_hb vddh vss output_stage
++ sink_reset_h sink_reset_hb cathodic_h cathodic_hb anodic_h anodic_hb park_h park_hb vmid vddh vss output_stage
 
 * TEST-BUS GATES
 xtb_cathodic nsnk tbus cathodic_bus_h cathodic_bus_hb vddh vss tgate
@@ -59,12 +63,13 @@ cw_code1 code1_buf vss 10f
 cw_code0 code0_buf vss 10f
 cw_copy copy_buf vss 10f
 cw_track track_buf vss 10f
-cw_sink_reset sink_reset_buf vss 10f
+cw_sink_reset sink_reset_b_buf vss 10f
 cw_source_enable source_enable_buf vss 10f
 cw_cathodic cathodic_buf vss 10f
 cw_anodic anodic_buf vss 10f
 cw_cathodic_bus cathodic_bus_buf vss 10f
 cw_anodic_bus anodic_bus_buf vss 10f
+cw_park park_buf vss 10f
 cw_copy_h copy_h vss 20f
 cw_copy_hb copy_hb vss 20f
 cw_track_h track_h vss 20f
@@ -81,6 +86,8 @@ cw_cathodic_bus_h cathodic_bus_h vss 20f
 cw_cathodic_bus_hb cathodic_bus_hb vss 20f
 cw_anodic_bus_h anodic_bus_h vss 20f
 cw_anodic_bus_hb anodic_bus_hb vss 20f
+cw_park_h park_h vss 20f
+cw_park_hb park_hb vss 20f
 cw_iin iin vss 30f
 cw_ibp ibp vss 20f
 cw_ibn ibn vss 20f

@@ -1,5 +1,5 @@
 .subckt output_stage iin ibp ibn psrc nsnk elec source_enable source_enable_b copy copy_b track track_b
-+ sink_reset sink_reset_b cathodic cathodic_b anodic anodic_b vddh vss
++ sink_reset sink_reset_b cathodic cathodic_b anodic anodic_b park park_b vmid vddh vss
 
 * MASTER, 1:10 WIDE-SWING PMOS CASCODE
 * Unit W/L 60/1 runs 25.4 uA at full scale with Vdsat near 0.13 V, which leaves
@@ -85,5 +85,13 @@ xcan nsnk cathodic elec vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 
 xcap nsnk cathodic_b elec vddh sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xann psrc anodic elec vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xanp psrc anodic_b elec vddh sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* PARK SWITCH
+* Holds nsnk, and psrc through the copy switch, at VMID in the last HOLD cycle and in GAP. Both
+* nodes then start each phase near the electrode instead of at a rail, so the switch and master
+* drain capacitance no longer dump about 3.5 pC into ELEC at the anodic edge and take 1.9 pC at
+* the cathodic edge, which was 0.7% of a code-5 phase. It carries only the copy error.
+xpark_n nsnk park vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpark_p nsnk park_b vmid vddh sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends output_stage

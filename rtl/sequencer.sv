@@ -22,7 +22,8 @@ module sequencer (
     output logic       cathodic,
     output logic       anodic,
     output logic       cathodic_bus,
-    output logic       anodic_bus
+    output logic       anodic_bus,
+    output logic       park
 );
 
   // STATES
@@ -38,7 +39,7 @@ module sequencer (
 
   localparam logic [8:0] WAKE_CYCLES = 9'd8;
   localparam logic [8:0] COPY_CYCLES = 9'd4;
-  localparam logic [8:0] HOLD_CYCLES = 9'd1;
+  localparam logic [8:0] HOLD_CYCLES = 9'd2;
 
   state_t     state;
   state_t     state_next;
@@ -160,11 +161,12 @@ module sequencer (
       anodic          <= 1'b0;
       cathodic_bus    <= 1'b0;
       anodic_bus      <= 1'b0;
+      park            <= 1'b0;
     end else begin
       busy            <= state_next != IDLE;
       dac_enable      <= state_next != IDLE;
       recovery_enable <= state_next == IDLE;
-      copy            <= (state_next == COPY) || (state_next == HOLD);
+      copy            <= (state_next == COPY) || (state_next == HOLD) || (state_next == GAP);
       track           <= state_next == COPY;
       sink_reset      <= (state_next == IDLE) || (state_next == WAKE) || (state_next == ANODIC);
       source_enable   <= (state_next == COPY) || (state_next == HOLD) || (state_next == GAP)
@@ -173,6 +175,9 @@ module sequencer (
       anodic          <= (state_next == ANODIC) && !test_held;
       cathodic_bus    <= (state_next == CATHODIC) && test_held && !polarity_held;
       anodic_bus      <= (state_next == ANODIC) && test_held && polarity_held;
+      // park waits for the second HOLD cycle, because a park that closed while the track switch
+      // was still opening would pull the held gate up with the sink node.
+      park            <= ((state_next == HOLD) && (remaining_next == 9'd0)) || (state_next == GAP);
     end
 
 endmodule
