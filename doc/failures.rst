@@ -29,7 +29,8 @@ Impact ionisation in the sink cascode
 
 With the electrode near VDDH - 0.5 V in the cathodic phase, the single sink cascode stood 4.1 V and its impact
 ionisation current added 5 uA (2%) to the sink current, so the compliance deviation reached 2.02% at tt. A second
-cascode with its gate on VMID now takes the top 3 V, and the deviation fell to 0.71%.
+cascode now takes the top 3 V, and the deviation fell to 0.71%. Its gate first sat on VMID, which failed at ss_cold
+(next entries but one), and it now shares the master cascode bias.
 
 Double clock edges into the sequencer
 -------------------------------------
@@ -87,3 +88,45 @@ Recovery tail 9.5% low
 
 The tail of ten series units carries 231 nA instead of 255 nA, for the same series-composition error of the model.
 It is inside the recovery window of 150 to 350 nA, so it was left as it is.
+
+Electrode start from the operating point
+----------------------------------------
+
+The sequenced benches started from an operating point at which every d_cosim output is still 0, so the recovery
+buffer was off and the electrode started wherever leakage put it. At ff, 70 C, 1.71/4.5 V it started at 0.52 V, the
+cathodic phase left compliance at once and the pulse carried 223% net charge. The decks now hold recovery_enable and
+sink_reset high at the operating point with ``.ic``, so every run starts in IDLE with the electrode at the buffer's
+settled point, and the channel bench prints the electrode's offset from VMID at fire (2.65 mV at tt).
+
+Compliance read through trapezoidal ringing
+-------------------------------------------
+
+The compliance bench forces ELEC from VMID to 0.5 V in 100 ns. With trapezoidal integration at 10 ns steps the
+electrode current rang from step to step after the jump, and the bench read 1.84% at ff_hot on the extracted output
+stage. Steps of 1 ns gave 1.56% and gear integration 1.54%, so the bench now uses gear.
+
+Charge dumped at the phase edges
+--------------------------------
+
+In GAP the master drove nothing, so psrc, pdrv and psm rose to VDDH, and at the anodic edge their capacitance dumped
+3.5 pC into ELEC (code 5, tt, extracted output stage). At the cathodic edge nsnk and ncc rose from the copy voltage
+to the electrode and took 1.9 pC back. The two nearly cancelled, and the code-5 net charge was 0.68%. A park switch
+now holds nsnk, and psrc through the copy switch, at VMID in the last HOLD cycle and in GAP, with the copy switch
+closed in GAP too, so both nodes start each phase near the electrode. In the schematic the anodic edge then carries
+0.14 pC and the code-5 net charge fell to 0.009%.
+
+Park closing with the track switch
+----------------------------------
+
+The park switch first closed at the start of HOLD, on the same clock edge that opens the track switch. The level
+shifters' delays differ, so the sink node moved to VMID while the track switch was still closing the copier's loop,
+the held gate was pulled up, and the cathodic phase carried 27.6 uA at code 5 (82% net charge). HOLD is now two
+cycles and park waits for the second one.
+
+Recovery buffer offset after fingering
+--------------------------------------
+
+Drawing the PMOS mirror as two 1/16 fingers a side, in A B B A order, raised the buffer's systematic offset from
+1.71 to 3.11 mV to 1.89 to 3.43 mV over the three corners (schematic), because the kit's model gives a 1 um finger
+other narrow-width parameters than a 2 um device. The offset gets no limit of its own and stays under 10 mV, so the
+matched drawing was kept and the datasheet states the new range.
