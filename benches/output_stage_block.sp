@@ -6,6 +6,7 @@ output stage alone, full-scale current against electrode voltage in each phase
 * SUPPLY
 * The block has no VDD pin, so only vddh follows the corner.
 vhigh vddh 0 {vddh}
+vcentre vmid 0 {vddh/2}
 
 * BENCH CURRENTS
 * Full scale from the divider, each sink with 100 MOhm and 1 pF beside it
@@ -20,18 +21,20 @@ ribn ibn 0 100meg
 cibn ibn 0 1p
 
 * TIMING
-* IDLE, COPY (4 cycles), HOLD (1 cycle), CATHODIC, GAP, ANODIC. ELEC is ramped
-* across the compliance range in the middle 20 us of each 24 us phase.
+* IDLE, COPY (4 cycles), HOLD (2 cycles), CATHODIC, GAP, ANODIC. ELEC is ramped
+* across the compliance range in the middle 20 us of each 24 us phase. The copy
+* switch stays closed through HOLD and GAP, and the park switch closes in the
+* second HOLD cycle and in GAP.
 .param tclk=724.6n tedge=5n rdrive=300
-.param tcopy=1u thold={tcopy+4*tclk} tcatst={thold+tclk}
+.param tcopy=1u thold={tcopy+4*tclk} tpark={thold+tclk} tcatst={thold+2*tclk}
 .param tgapst={tcatst+24u} tanst={tgapst+1u} tend={tanst+24u}
 .param hi={vddh} e={tedge}
 
 * CONTROLS AT 0 AND VDDH
 vsen sen_d 0 pwl(0 0 {tcopy} 0 {tcopy+e} {hi} {tcatst} {hi} {tcatst+e} 0 {tgapst} 0 {tgapst+e} {hi})
 vsenb senb_d 0 pwl(0 {hi} {tcopy} {hi} {tcopy+e} 0 {tcatst} 0 {tcatst+e} {hi} {tgapst} {hi} {tgapst+e} 0)
-vcopy copy_d 0 pwl(0 0 {tcopy} 0 {tcopy+e} {hi} {tcatst} {hi} {tcatst+e} 0)
-vcopyb copyb_d 0 pwl(0 {hi} {tcopy} {hi} {tcopy+e} 0 {tcatst} 0 {tcatst+e} {hi})
+vcopy copy_d 0 pwl(0 0 {tcopy} 0 {tcopy+e} {hi} {tcatst} {hi} {tcatst+e} 0 {tgapst} 0 {tgapst+e} {hi} {tanst} {hi} {tanst+e} 0)
+vcopyb copyb_d 0 pwl(0 {hi} {tcopy} {hi} {tcopy+e} 0 {tcatst} 0 {tcatst+e} {hi} {tgapst} {hi} {tgapst+e} 0 {tanst} 0 {tanst+e} {hi})
 vtrack track_d 0 pwl(0 0 {tcopy} 0 {tcopy+e} {hi} {thold} {hi} {thold+e} 0)
 vtrackb trackb_d 0 pwl(0 {hi} {tcopy} {hi} {tcopy+e} 0 {thold} 0 {thold+e} {hi})
 vrst rst_d 0 pwl(0 {hi} {tcopy} {hi} {tcopy+e} 0 {tanst} 0 {tanst+e} {hi})
@@ -40,6 +43,8 @@ vcat cat_d 0 pwl(0 0 {tcatst} 0 {tcatst+e} {hi} {tgapst} {hi} {tgapst+e} 0)
 vcatb catb_d 0 pwl(0 {hi} {tcatst} {hi} {tcatst+e} 0 {tgapst} 0 {tgapst+e} {hi})
 van an_d 0 pwl(0 0 {tanst} 0 {tanst+e} {hi} {tend} {hi} {tend+e} 0)
 vanb anb_d 0 pwl(0 {hi} {tanst} {hi} {tanst+e} 0 {tend} 0 {tend+e} {hi})
+vpark park_d 0 pwl(0 0 {tpark} 0 {tpark+e} {hi} {tcatst} {hi} {tcatst+e} 0 {tgapst} 0 {tgapst+e} {hi} {tanst} {hi} {tanst+e} 0)
+vparkb parkb_d 0 pwl(0 {hi} {tpark} {hi} {tpark+e} 0 {tcatst} 0 {tcatst+e} {hi} {tgapst} {hi} {tgapst+e} 0 {tanst} 0 {tanst+e} {hi})
 rsen sen_d source_enable {rdrive}
 rsenb senb_d source_enable_b {rdrive}
 rcopy copy_d copy {rdrive}
@@ -52,9 +57,11 @@ rcat cat_d cathodic {rdrive}
 rcatb catb_d cathodic_b {rdrive}
 ran an_d anodic {rdrive}
 ranb anb_d anodic_b {rdrive}
+rpark park_d park {rdrive}
+rparkb parkb_d park_b {rdrive}
 
 xdut iin ibp ibn psrc nsnk elec source_enable source_enable_b copy copy_b track track_b
-+ sink_reset sink_reset_b cathodic cathodic_b anodic anodic_b vddh 0 output_stage
++ sink_reset sink_reset_b cathodic cathodic_b anodic anodic_b park park_b vmid vddh 0 output_stage
 
 * FORCED ELECTRODE
 .param vlow=0.5 vhigh={vddh-0.5}

@@ -216,21 +216,28 @@ set switch_y 23.155        ;# track switch, its dummy and the reset
 set east_n 80.0
 set east_p 26.0
 set elec_x 128.5
+set vmid_x 130.0
 
 set nring {1.5 66.0 127.5 110.0}
 set pring {52.0 2.0 127.5 35.0}
 
 # channel lines: height, the switch they drive and where they turn
+# Lines that turn up are ordered by their turn, west at the top, and lines
+# that turn down the other way, so that no drop crosses another line. park
+# switches in HOLD and GAP while ng is held, so a free track separates it from
+# the held-gate lines.
 set channel {
-    source_enable_b 62.0 xsen 108.5
-    cathodic_b      61.0 xcap 117.6
-    anodic_b        60.0 xanp 123.6
-    anodic          59.0 xann 123.6
-    cathodic        58.0 xcan 117.6
-    copy            57.0 xscp 112.5
-    track           56.0 xtk  63.0
-    track_b         55.0 xtd  59.5
-    sink_reset      54.0 xrs  56.0
+    source_enable_b 62.0 xsen    108.5
+    park_b          61.0 xpark_p 110.5
+    cathodic_b      60.0 xcap    117.6
+    anodic_b        59.0 xanp    123.6
+    anodic          58.0 xann    123.6
+    cathodic        57.0 xcan    117.6
+    copy            56.0 xscp    112.5
+    park            55.0 xpark_n 104.0
+    track           53.0 xtk     63.0
+    track_b         52.0 xtd     59.5
+    sink_reset      51.0 xrs     56.0
 }
 
 # MASTER ROWS
@@ -399,12 +406,24 @@ hwire m2 [expr {$x_nsnk - 0.3}] [expr {[strip_x xcap 3] + 0.3}] $y_nsnk_n 0.4
 hwire m2 [expr {[strip_x xcap 0] - 0.3}] $elec_x $y_elec_n 0.4
 foreach name {xsen xcap xanp} { gate_bar $name }
 
+# PMOS PARK SWITCH
+# Above the source enable, where nsnk comes up on its metal3 riser. vmid
+# leaves east on metal2 above every other wire of the well.
+mos xpark_p pfet 8 0.5 1 110.5 96.5
+set y_nsnk_park 93.5
+set y_vmid_n 99.0
+tap xpark_p 1 $y_nsnk_park
+tap xpark_p 0 $y_vmid_n
+hwire m2 [expr {[strip_x xpark_p 1] - 0.3}] [expr {$x_nsnk + 0.3}] $y_nsnk_park 0.4
+hwire m2 [expr {[strip_x xpark_p 0] - 0.3}] [expr {$vmid_x + 0.2}] $y_vmid_n 0.4
+gate_bar xpark_p
+
 # N-WELL AND ITS GUARD RING
 lassign $nring nx1 ny1 nx2 ny2
 rect nwell [expr {$nx1 - 0.9}] [expr {$ny1 - 0.9}] [expr {$nx2 + 0.9}] [expr {$ny2 + 0.9}]
 guard_ring $nx1 $ny1 $nx2 $ny2 n
 vwire m1 $nx1 $ny1 $ny2 0.4
-label_port vddh m1 [expr {$nx1 - 0.2}] 80.0 [expr {$nx1 + 0.2}] 81.0 19
+label_port vddh m1 [expr {$nx1 - 0.2}] 80.0 [expr {$nx1 + 0.2}] 81.0 22
 
 # COPIER, ITS CASCODE AND THE HIGH-VOLTAGE CASCODE
 mos xcn nfet 10 1 8 60.0 $row_copier
@@ -479,6 +498,17 @@ hwire m2 [expr {[strip_x xscp 1] - 0.3}] [expr {[strip_x xann 1] + 0.3}] $y_psrc
 hwire m2 [expr {[strip_x xcan 0] - 0.3}] $elec_x $y_elec_p 0.4
 foreach name {xscp xcan xann} { gate_bar $name }
 
+# NMOS PARK SWITCH
+# Between the high-voltage cascode and the copy switch, above the nsnk line.
+# vmid runs east above the steering gates, clear of their gate contacts.
+mos xpark_n nfet 4 0.5 1 104.0 31.0
+set y_vmid_p 32.3
+tap xpark_n 0 $y_vmid_p
+strip_down xpark_n 1 [expr {$y_nsnk - 0.2}]
+via1 [strip_x xpark_n 1] $y_nsnk
+hwire m2 [expr {[strip_x xpark_n 0] - 0.3}] [expr {$vmid_x + 0.2}] $y_vmid_p 0.4
+gate_bar xpark_n
+
 # psrc, nsnk and elec risers between the two regions
 foreach {x y1 y2} [list $x_psrc $y_psrc_p $y_psrc_n  $x_nsnk $y_nsnk $y_nsnk_n  $elec_x $y_elec_p $y_elec_n] {
     via2 $x $y1
@@ -488,6 +518,14 @@ foreach {x y1 y2} [list $x_psrc $y_psrc_p $y_psrc_n  $x_nsnk $y_nsnk $y_nsnk_n  
 label_port psrc m3 [expr {$x_psrc - 0.2}] 45.0 [expr {$x_psrc + 0.2}] 46.0 4
 label_port nsnk m3 [expr {$x_nsnk - 0.2}] 45.0 [expr {$x_nsnk + 0.2}] 46.0 5
 label_port elec m3 [expr {$elec_x - 0.2}] 45.0 [expr {$elec_x + 0.2}] 46.0 6
+
+# nsnk on up to the PMOS park switch, and vmid outside the electrode riser
+via2 $x_nsnk $y_nsnk_park
+vwire m3 $x_nsnk $y_nsnk_n $y_nsnk_park 0.4
+via2 $vmid_x $y_vmid_p
+via2 $vmid_x $y_vmid_n
+vwire m3 $vmid_x $y_vmid_p $y_vmid_n 0.4
+label_port vmid m3 [expr {$vmid_x - 0.2}] 45.0 [expr {$vmid_x + 0.2}] 46.0 21
 
 # HELD GATE SWITCHES
 # The reset, the half-size dummy and the track switch sit in one row above the
@@ -530,7 +568,7 @@ foreach {name y device x_drop} $channel {
     lappend channel_y $name $y
 }
 set port_order {source_enable source_enable_b copy copy_b track track_b
-    sink_reset sink_reset_b cathodic cathodic_b anodic anodic_b}
+    sink_reset sink_reset_b cathodic cathodic_b anodic anodic_b park park_b}
 # ports that no device uses are short labelled stubs
 set spare_y 63.0
 foreach name $port_order {
@@ -597,7 +635,7 @@ foreach y [list [expr {$y_ng - 1.3}] [expr {$y_ng + 1.3}]] {
 # bottom plate to the substrate ring
 hwire m3 48.0 $px1 30.0 1.0
 stack13 $px1 30.0
-label_port vss m1 [expr {$px1 - 0.2}] 8.5 [expr {$px1 + 0.2}] 9.5 20
+label_port vss m1 [expr {$px1 - 0.2}] 8.5 [expr {$px1 + 0.2}] 9.5 23
 
 } message]
 if {$status} { fail $message }
