@@ -16,7 +16,7 @@ xp2 y x vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.8
 * With VDD down both pull-downs are off and the latch would settle by mismatch. vdd_absent then
 * rises to about VDDH - 0.6 V and holds y low, so out is low and out_b high. With VDD up the
 * sense device holds vdd_absent near VSS, and the diode and long load keep the current that it
-* carries near 0.15 uA at tt (0.3 uA at ff_hot).
+* carries near 0.08 uA at tt (0.2 uA at ff_hot).
 xsense_diode sense_mid sense_mid vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xsense_load vdd_absent vdd sense_mid vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xsense vdd_absent vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
