@@ -58,3 +58,19 @@ test: pytest benches layout
 
 clean:
 	rm -rf build
+
+# CORNER CROSSINGS AND SAFE REGION
+# Both are too long for CI. Each run folder keeps spec/table.md, which is copied out as the summary.
+.PHONY: crossings safe_region
+
+crossings: setup benches layout
+	@mkdir -p build; status=0; \
+	signoff run crossings/crossings.toml --only spec -v -j 6 --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
+	cat build/crossings.log; cp build/crossings/spec/table.md build/crossings_summary.md; \
+	echo "== summary in build/crossings_summary.md"; exit $$status
+
+safe_region: setup benches layout
+	@mkdir -p build; status=0; \
+	signoff run crossings/safe_region.toml --only spec -v -j 6 --out build/safe_region > build/safe_region.log 2>&1 || status=$$?; \
+	cat build/safe_region.log; cp build/safe_region/spec/table.md build/safe_region_summary.md; \
+	echo "== summary in build/safe_region_summary.md"; exit $$status
