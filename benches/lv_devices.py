@@ -3,6 +3,9 @@ import sys
 
 LOW_VOLTAGE = re.compile(r"^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
 GROUP = 40
+# Releasing the IDLE-start .ic at t = 0 gives the interface buffers a picosecond edge that only
+# the bench makes, so the first 10 ns are left out of the stress.
+START = "10n"
 
 
 def logical_lines(path):
@@ -89,9 +92,9 @@ def save_lines(pairs):
 
 def check_lines(pairs):
     """Control lines that leave the largest terminal-pair voltage in lv_stress_v."""
-    lines = ["let lv_stress_v = 0"]
+    lines = ["let lv_stress_v = 0", f"let lv_window = time ge {START}"]
     for a, b in pairs:
-        lines.append(f"let lv_pair = vecmax(abs({voltage(a)}-{voltage(b)}))")
+        lines.append(f"let lv_pair = vecmax(abs({voltage(a)}-{voltage(b)})*lv_window)")
         lines.append("let lv_stress_v = (lv_pair gt lv_stress_v)*lv_pair + (lv_pair le lv_stress_v)*lv_stress_v")
     lines.append("print lv_stress_v")
     return lines

@@ -51,8 +51,8 @@ def test_missing_file_fails(tmp_path):
 def run_check(tmp_path, first, second):
     """ngspice on two node pairs held at known voltages, in the given order."""
     pairs = [("a", "b"), ("c", "0")]
-    deck = ["stress order", f"va a 0 {first}", "vb b 0 0.2", f"vc c 0 {second}",
-            "ra a 0 1k", "rb b 0 1k", "rc c 0 1k", ".control", "op"]
+    deck = ["stress order", f"va a 0 pwl(0 3.5 4n 3.5 5n {first})", "vb b 0 0.2", f"vc c 0 {second}",
+            "ra a 0 1k", "rb b 0 1k", "rc c 0 1k", ".control", "tran 1n 50n"]
     deck += lv_devices.check_lines(pairs) + [".endc", ".end"]
     path = tmp_path / "deck.sp"
     path.write_text("\n".join(deck) + "\n")
@@ -62,5 +62,6 @@ def run_check(tmp_path, first, second):
 
 
 def test_largest_pair_wins_in_both_orders(tmp_path):
+    # The 3.5 V on a before 5 ns falls in the start window and is left out.
     assert run_check(tmp_path, 2.7, 1.1) == pytest.approx(2.5)
     assert run_check(tmp_path, 1.1, 2.7) == pytest.approx(2.7)
