@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work. Each finding below is a case that was worked
-through the plan step by step, with its fix and the run that now covers it. Runs that do not exist yet are listed
-in ``signoff/pending``.
+The plan was reviewed against the requirements before design work, and again before the core was drawn. Each
+finding below is a case that was worked through the plan step by step, with its fix and the run that now covers
+it. Unless a row says otherwise, "every corner" means ``signoff run signoff/nonelle.toml`` at tt, ss_cold and
+ff_hot with the output stage and the recovery OTA extracted, and "every crossing" means ``make crossings``
+(doc/crossings.rst). Runs that do not exist yet are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +34,9 @@ in ``signoff/pending``.
        entered triode and full scale fell about 9%.
      - serious
      - The output cascode gate comes from a VDDH-domain replica that holds the ladder terminals near 1.2 V.
-     - Divider bench at ss_cold and fs with VDD at 1.71 V. Not built yet, listed as pending.
+     - divider_headroom bench, the divider alone at the corner's VDD, every corner (project row
+       divider_headroom, IREF copy at least 50 mV above Vdsat) and every crossing, fs at 0 C and 70 C with
+       VDD 1.71 V among them.
    * - DR4
      - 1.8 V bias sinks feeding VDDH-domain diodes would see 3.5 to 4.5 V, and no row would catch it.
      - serious
@@ -52,7 +56,9 @@ in ``signoff/pending``.
      - serious
      - The level shifters must force every switch off while VDD is absent, and rst_n is held low while the
        supplies come up.
-     - Power-up bench. Not built yet: the level shifter has no VDD-absent forcing yet. Listed as pending.
+     - Each level shifter holds its off state while VDD is absent. power_up bench with VDDH ramps of 1 us
+       and 1 ms, IREF on and off, TBUS at 0 V and VDDH, then VDD rising with the reset state held, every
+       corner and crossing (project rows power_up_charge, at most 0.127 nC, and power_up_switches).
    * - DR7
      - Live inputs: amplitude written from 255 to 128 during GAP gave 50% net charge, and test_enable falling
        during GAP put a one-sided phase on ELEC.
@@ -65,23 +71,178 @@ in ``signoff/pending``.
      - At code 255 and VDDH 4.5 V the sink leaves compliance after about 130 us, so a 370 us phase clips.
      - minor
      - The datasheet states the safe region of code and duration.
-     - Compliance case with a 178-cycle phase. Not built yet, listed as pending.
+     - ``make safe_region``: long_phase bench at VDDH 4.5 V, a 511-cycle phase at ten codes and the
+       178-cycle pulse at code 255, at tt, ss_cold and ff_hot (doc/safe_region.rst).
    * - DR9
      - A planted fault that shifts the copy by only 1.5 to 1.8% may not fail the 2% net-charge row.
      - serious
      - Each planted circuit fault must move its row clearly past the limit at all three corners. The model
        fault is the track switch taken from the copier's own drain.
-     - Each fault's own run at tt, ss_cold and ff_hot. The track-switch fault is not built yet (pending).
+     - Each fault's own run at tt, ss_cold and ff_hot in the faults check. The track-switch fault
+       (tests/faults/track_from_copier_drain.patch, schematic and layout alike) fails net_charge.
    * - DR10
      - Sixty full-pulse mismatch transients would take about an hour of wall time.
      - minor
      - The mismatch bench runs the copy and 3 us of each phase.
-     - README records each bench's time from the whole run.
+     - .ci/run prints each bench's CPU time from the run folders and its own elapsed time, and the README
+       records those of a CI run.
    * - DR11
      - No planned run judges the extracted output stage. A net 1 fF of layout coupling from a VDDH control
        line onto the held copier gate puts 4.5 fC on it, which moves the sink current by about 3%.
      - serious
-     - The drawn output stage and OTA get a configuration of kind analog that runs the channel, compliance,
-       recovery and test-bus benches on the extracted netlist at every corner. The held-gate net is shielded
-       and its coupling is budgeted.
-     - Not built yet: there is no layout. Listed as pending.
+     - The drawn output stage and OTA are simulated from their extraction in every bench. The held-gate net
+       is shielded and its coupling is budgeted.
+     - Every bench of signoff/nonelle.toml simulates the output stage and the OTA from their capacitance-only
+       extraction, at every corner. signoff/output_stage.toml and signoff/recovery_ota.toml hold drc, lvs,
+       pex and one row on each block alone. The coupling onto ng is listed below.
+   * - DR12
+     - Magic's MIM generator clamps a side to 30 um, so a 40 x 40 um hold capacitor would be drawn at 1.8 pF
+       and fail LVS, or the schematic cut to match.
+     - serious
+     - Four 20 x 20 um units, repeated in the schematic with no m= and drawn the same way. The layout script
+       fails on any generator message.
+     - lvs in signoff/output_stage.toml. C(ng) is 3.25 pF of MIM plus 0.30 pF of wiring at tt in the
+       extraction.
+   * - DR13
+     - Code 5 binds the held-gate and edge-charge budgets, where the copier moves about 3.5% per fF of 5 V
+       coupling and 1 pC is 0.4% of a phase.
+     - serious
+     - Keep-out around ng and a VSS metal5 lid. The edge charge needed a circuit change (see the park switch
+       below): the anodic edge dumped 3.5 pC before it.
+     - The coupling table below, from the extraction. Project row anodic_edge_charge (channel_cases at code
+       5, at most 1 pC) and code5_charge, code16_charge at every corner.
+   * - DR14
+     - The sequenced benches started where the operating point left the electrode, 0.52 V at ff, 70 C,
+       1.71/4.5 V, where the pulse carried 223% net charge.
+     - serious
+     - The decks hold recovery_enable and sink_reset high at the operating point, so each run starts in IDLE
+       with ELEC at the buffer's settled point, and the offset at fire is printed.
+     - Project row electrode_start (at most 10 mV) at every corner and crossing, and low_supply_charge and
+       low_supply_start at ff_hot with VDD 1.71 V and VDDH 4.5 V.
+   * - DR15
+     - At WAKE the ladder's output terminal was kicked to 1.99 V across 1.8 V switches at sf, 70 C,
+       1.89/5.5 V.
+     - minor
+     - About 0.8 pF of MIM on each ladder terminal, and gate loads on the code inverters, whose fast edges
+       lifted their outputs above VDD through the overlap capacitance.
+     - lv_stress at every corner and crossing.
+   * - DR16
+     - The plan's list of devices on ng left out the gate reset device.
+     - minor
+     - The reset device is placed with the track switch and its dummy beside the copier gate.
+     - lvs in signoff/output_stage.toml.
+   * - DR17
+     - The OTA's pair and mirror drains sit about 1.3 V apart, which leaves a systematic offset whatever the
+       layout.
+     - minor
+     - The offset is stated. Fingering the mirror in A B B A order moved it from 1.7 to 3.1 mV to 1.9 to
+       3.4 mV.
+     - recovery_ota_block bench on the extracted OTA prints offset_mv at every corner (1.92 to 3.40 mV), and
+       the channel benches print the electrode's offset at fire.
+
+Held-gate coupling at code 5
+----------------------------
+
+Every capacitor between ng and another net in the extraction of the output stage, with that net's step from the
+end of COPY into the cathodic phase in the code-5 pulse of channel_cases at tt. The step of ncc now happens in the
+second HOLD cycle, when the park switch closes, and the sum stays under the 1 fC budget. The wiring to VSS
+(290 fF) and the four MIM units are left out, since VSS does not step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Coupling (fF)
+     - Step (V)
+     - Charge (fC)
+   * - nsc
+     - 4.967
+     - +0.005
+     - +0.026
+   * - ncc
+     - 0.099
+     - +1.439
+     - +0.143
+   * - track_b
+     - 0.044
+     - +5.0
+     - +0.220
+   * - track
+     - 0.034
+     - -5.0
+     - -0.171
+   * - sink_reset
+     - 0.024
+     - 0
+     - 0
+   * - vcasn
+     - 0.004
+     - 0
+     - 0
+   * - Sum of magnitudes
+     -
+     -
+     - 0.56 (net +0.22)
+
+No coupling onto ng comes from pdrv, psm, psrc, nsnk, elec, ibp, vmid or any other control line.
+
+Park switch
+-----------
+
+Before the park switch, at code 5 and tt on the extracted output stage, psrc, pdrv and psm rose to VDDH in GAP and
+dumped 3.5 pC into ELEC at the anodic edge, and nsnk and ncc took 1.9 pC from it at the cathodic edge. The change
+adds a transmission gate from nsnk to VMID, driven by a ninth level shifter from a new sequencer output park, makes
+HOLD two cycles, and keeps the copy switch closed in GAP. park is high in the second HOLD cycle and in GAP. The
+change was reviewed as the plan was, by a reviewer who read only the requirements, the plan and the change, and
+worked its cases by hand. It found no serious fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR18
+     - VDDH charge per pulse rises. The master's full-scale current now flows through the copy switch and
+       the copier for the second HOLD cycle and all of GAP, 2.76 nC at the 14-cycle gap and 94 nC at the
+       511-cycle gap, against 12.7 nC for the anodic phase.
+     - minor
+     - The supply row covers a phase and is not affected. The datasheet states the VDDH charge per pulse
+       against gap.
+     - The datasheet (not written yet, listed in ``signoff/pending``).
+   * - DR19
+     - VMID now takes charge that is not electrode current, about 1.9 pC at code 5 when park closes and the
+       copy error through GAP. A net charge read from the VMID source would be 0.8% off at code 5.
+     - minor
+     - Every bench reads the electrode current in the 5.6 kOhm branch (vsense), never the VMID source. The
+       port table says that VMID takes the park current.
+     - channel and channel_cases read vsense. README port table.
+   * - DR20
+     - A park that closed on the edge that opens the track switch pulled the held gate up (82% net charge at
+       code 5 in the first try). Park and the switch edges overlap by the level shifters' skew.
+     - serious
+     - Park waits for the second HOLD cycle (725 ns against a skew under 50 ns). The overlap at the other
+       edges costs about 0.02% at a 10 ns skew.
+     - sequencer bench checks park in every state, and code5_charge and anodic_edge_charge at every corner
+       and crossing.
+
+Findings of the block runs against the plan
+-------------------------------------------
+
+The first block runs found four places where the plan's numbers did not hold in the kit's models, and one trap of
+the simulator. The plan now carries each of them.
+
+- The recovery buffer's small-signal transconductance is 2.3 to 2.8 uS, with a slope factor near 1.9, against
+  the plan's 3.5 uS, so the electrode time constant is 35 to 43 ms and the model takes gm from the block runs.
+- fs at 0 C gives the lowest OTA tail node (1.11 V against a 1.0 V floor) and sf at 70 C leaves 0.19 V under its
+  ceiling, so headroom is checked at those crossings rather than at ss_cold alone.
+- Pinch-off does not make the MSB divide exactly in the kit's model, so the ladder needs trimmed series widths
+  (doc/failures.rst, the ladder entries).
+- A single 64/1 master-like PMOS diode changes its current from 30.3 to 23.5 uA between 4.5 V and 0.5 V across
+  it, which the cascodes must cover for the 20 MOhm output-resistance budget.
+- ngspice's default trapezoidal integration left a slow drift of up to 10% on a 0 V source's current at 0.5 uA in
+  a divider settling run, which gear removed. The channel's code-5 net charge moved only from 0.60% to 0.63% with
+  gear, so the channel benches keep the default. The compliance bench uses gear (doc/failures.rst).
