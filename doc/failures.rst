@@ -130,3 +130,48 @@ Drawing the PMOS mirror as two 1/16 fingers a side, in A B B A order, raised the
 1.71 to 3.11 mV to 1.89 to 3.43 mV over the three corners (schematic), because the kit's model gives a 1 um finger
 other narrow-width parameters than a 2 um device. The offset gets no limit of its own and stays under 10 mV, so the
 matched drawing was kept and the datasheet states the new range.
+
+Ladder DNL drifting with temperature
+------------------------------------
+
+The series trim fitted at tt held only at 27 C. The nominal DNL went to -0.61 LSB at 0 C and +0.87 LSB at 70 C,
+and every process and supply gave nearly the same figure at the same temperature. In the kit's model a unit in its
+linear region carries less than its saturated current implies, by a share that grows with absolute temperature,
+and only the switch of each leg saturates. With no unit saturated the error fell to 1.8 LSB, nearly flat over
+temperature, and it shrinks with the switch's share of the leg. The ladder is now built from 8/1 units, four in
+each series element and seven under each switch, with the series widths trimmed at tt and 35 C. The nominal DNL
+is at most 0.22 LSB at every corner and crossing, and the DNL sweep takes about 2.6 times as long.
+
+Level shifters at power-up
+--------------------------
+
+With VDD down both latch pull-downs of a level shifter were off, so each shifter settled by mismatch, and 126 to
+247 nC reached ELEC during a 1 ms VDDH ramp. Each shifter now has a VDD-absent sense node in the VDDH domain that
+holds its latch in the off state, and sink_reset is inverted ahead of its shifter with the outputs swapped, so it
+comes up high and holds the copier gate at VSS. The power-up charge is now at most 10 pC. The first sense load,
+five 0.42/20 PMOS in series, drew 0.35 to 0.48 uA a shifter. A diode-connected PMOS above one long load brought
+it to 0.08 to 0.2 uA.
+
+WAKE kick on the ladder terminal
+--------------------------------
+
+At WAKE the code changes while the ladder is still off and both terminals float. The out switches that turn on
+draw their channel charge partly from the floating out terminal, which reached 1.99 V across 1.8 V switches at sf,
+70 C, 1.89/5.5 V. Slowing the select drivers to 0.42/4 left the terminal floating longer while the cascode gate
+rose (2.26 V), and parking the cascode gate at VSS gave 2.67 V and pulled the master input down to 0.9 V. About
+0.8 pF of MIM on each terminal keeps both under 1.6 V at every corner and crossing.
+
+Inverted codes above VDD
+------------------------
+
+With the terminals capped, the inverted code lines rose 61 mV above VDD at WAKE (1.951 V at ss, 70 C,
+1.89/5.5 V), lifted through the inverters' gate-drain overlap by the code buffers' fast edges. A 2/1 gate load on
+each inverted code and on the enable inverter slows the edge enough.
+
+Stress read at the release of the IDLE start
+--------------------------------------------
+
+The 1.8 V stress figure read 1.9447 V at ff_hot and 1.9498 V at ss, 70 C, 1.89/5.5 V. Both peaks sat 34 to 54 ps
+into the run, where the ``.ic`` that starts the bench in IDLE is released and recovery_enable_buf overshoots. The
+circuit never sees that edge, so the stress probe now starts at 10 ns. From there the largest stress at that
+crossing is 1.93 V.
