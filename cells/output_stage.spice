@@ -61,10 +61,13 @@ xch3 ng vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * The switch closes the copier's diode loop at the cascode drain, so the
 * copier's own drain sits at the same voltage in the copy and in the phase.
 xtk ncc track ng vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xtd ng track_b ng vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.37 as=0.37 pd=3.97 ps=3.97
+xtd ng track_b ng vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.609 pd=1.42 ps=6.52
 
 * GATE RESET
-xrs ng sink_reset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Long, because at 0.42/0.5 its subthreshold current at ff and 70 C took 35 to
+* 48 pA off the held gate. At L = 4 it leaks under 0.1 pA and still empties ng
+* from 1.3 V in 0.8 us at ss_cold. Its gate stays low from COPY to GAP.
+xrs ng sink_reset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * COPIER CASCODE BIAS
 * ibn is turned round by a PMOS pair into a replica stack. The top diode is the

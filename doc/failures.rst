@@ -175,3 +175,13 @@ The 1.8 V stress figure read 1.9447 V at ff_hot and 1.9498 V at ss, 70 C, 1.89/5
 into the run, where the ``.ic`` that starts the bench in IDLE is released and recovery_enable_buf overshoots. The
 circuit never sees that edge, so the stress probe now starts at 10 ns. From there the largest stress at that
 crossing is 1.93 V.
+
+Held-gate droop from the gate reset
+-----------------------------------
+
+At ff and 70 C the copier's held gate drooped by 10 to 14 uV/us in the cathodic phase, so a 50 us phase at code 5
+ended 0.8% low and every code at ff_hot was limited to 165 to 271 cycles, against a 1 pA leakage budget. The gate
+reset device (0.42/0.5) conducted 32 to 42 pA of subthreshold current from ng to VSS with its gate at 0 V, while
+the track switch, its dummy and the junctions together leaked about 0.15 pA. At 0.42/4 the reset leaks 0.07 pA and
+still empties the hold capacitor from 1.3 V in 0.8 us at ss_cold. The code-5 phase now ends 0.10% low at ff_hot.
+What the benches still show (about 0.8 uV/us) is ngspice's gmin across the junctions on ng.

@@ -14,38 +14,39 @@ design review.
 Results
 -------
 
-Schematic level shifters, divider and test gates, extracted output stage and recovery OTA, at commit bcaf035 with
-the bench and configuration that land with this note. Made by::
+Schematic level shifters, divider and test gates, extracted output stage and recovery OTA, at commit a8fdf79 with
+the gate reset lengthened to 4 um (cells/output_stage.spice and layout/output_stage.tcl uncommitted at the time of
+the run). Made by::
 
     make safe_region
 
 which runs ``signoff run crossings/safe_region.toml --only spec -v -j 6 --out build/safe_region`` and copies the
-table to build/safe_region_summary.md (33 runs, 16 CPU minutes, 3 min 0 s on 6 cores).
+table to build/safe_region_summary.md (33 runs, 14 CPU minutes, 2 min 40 s on 6 cores).
 
 Longest safe cathodic phase at VDDH 4.5 V, in cycles (511 means that the current held for the whole register range):
 
 +------+-----+---------+--------+
 | Code | tt  | ss_cold | ff_hot |
 +======+=====+=========+========+
-| 255  | 273 | 287     | 216    |
+| 255  | 274 | 287     | 253    |
 +------+-----+---------+--------+
-| 224  | 418 | 435     | 271    |
+| 224  | 420 | 435     | 396    |
 +------+-----+---------+--------+
-| 192  | 511 | 511     | 271    |
+| 192  | 511 | 511     | 511    |
 +------+-----+---------+--------+
-| 160  | 511 | 511     | 256    |
+| 160  | 511 | 511     | 511    |
 +------+-----+---------+--------+
-| 128  | 511 | 511     | 237    |
+| 128  | 511 | 511     | 511    |
 +------+-----+---------+--------+
-| 96   | 511 | 511     | 217    |
+| 96   | 511 | 511     | 511    |
 +------+-----+---------+--------+
-| 64   | 511 | 511     | 195    |
+| 64   | 511 | 511     | 511    |
 +------+-----+---------+--------+
-| 32   | 511 | 511     | 173    |
+| 32   | 511 | 511     | 511    |
 +------+-----+---------+--------+
-| 16   | 511 | 511     | 165    |
+| 16   | 511 | 511     | 511    |
 +------+-----+---------+--------+
-| 5    | 511 | 511     | 171    |
+| 5    | 511 | 511     | 511    |
 +------+-----+---------+--------+
 
 Droop of a symmetric 178-cycle pulse at code 255 and VDDH 4.5 V, end of phase against its start:
@@ -53,22 +54,23 @@ Droop of a symmetric 178-cycle pulse at code 255 and VDDH 4.5 V, end of phase ag
 +----------+------+---------+--------+-------+
 | Phase    | tt   | ss_cold | ff_hot | Limit |
 +==========+======+=========+========+=======+
-| Cathodic | 0.46 | 0.40    | 1.42   | 2 %   |
+| Cathodic | 0.43 | 0.40    | 0.52   | 2 %   |
 +----------+------+---------+--------+-------+
 | Anodic   | 0.08 | 0.08    | 0.09   | 2 %   |
 +----------+------+---------+--------+-------+
 
-The 178-cycle pulse holds at every corner. ELEC reaches 0.51 V at its end at tt, and the sink keeps its current
-below the 0.5 V compliance edge for about another 95 cycles.
+The 178-cycle pulse holds at every corner. ELEC reaches 0.52 V at its end at tt, and the sink keeps its current
+below the 0.5 V compliance edge for about another 96 cycles.
 
 Notes
 -----
 
-- At tt and ss_cold only the electrode voltage limits the phase, and codes up to 192 are safe over the whole
+- Only the electrode voltage limits the phase, at every corner, and codes up to 192 are safe over the whole
   register range.
-- At ff_hot the limit is the held copier gate, not compliance. It droops by about 14 uV/us (about 46 pA on 3.3 pF at
-  70 C), and the relative droop of the current grows as the code falls and the copier moves towards weak
-  inversion. Every code is then limited to 165 to 271 cycles, and a 50 us phase at code 5 ends about 0.8% low.
-  The architecture's budget of 1 pA of held-gate leakage does not hold at ff and 70 C.
+- ff_hot ends a little earlier than tt at codes 224 and 255. We put this down to the higher copier drain bias at ff,
+  which spends bottom-end compliance, and not to the held gate.
+- The held copier gate no longer binds. At ff_hot it used to droop by 10 to 14 uV/us through the subthreshold
+  current of the gate reset device, which cut every code to 165 to 271 cycles. With the reset 4 um long the droop
+  is about 1 uV/us in simulation, and almost all of that is the simulator's gmin across the junctions on the gate.
 - The anodic phase never binds, because it returns the electrode towards VMID.
 - Codes between the rows were not run. VDDH above 4.5 V only widens the region.

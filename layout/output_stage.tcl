@@ -530,8 +530,9 @@ label_port vmid m3 [expr {$vmid_x - 0.2}] 45.0 [expr {$vmid_x + 0.2}] 46.0 21
 # HELD GATE SWITCHES
 # The reset, the half-size dummy and the track switch sit in one row above the
 # copier. Their ng strips go down to one bar, and ncc reaches only the track
-# switch, from the east.
-mos xrs nfet 0.42 0.5 1 56.0 $switch_y
+# switch, from the east. The reset is 4 um long against its off current, so its
+# drain strip lands beside the copier gate riser.
+mos xrs nfet 0.42 4 1 56.0 $switch_y
 mos xtd nfet 0.42 0.5 1 59.5 $switch_y
 mos xtk nfet 0.84 0.5 1 63.0 $switch_y
 set y_ng 18.5
@@ -629,7 +630,7 @@ foreach {x y} {3.1 6 3.1 24 3.1 42 48.5 6 48.5 33 48.5 42 15 1.6 36 1.6 15 46.4 
 }
 # metal2 beside ng on its way to the switches
 foreach y [list [expr {$y_ng - 1.3}] [expr {$y_ng + 1.3}]] {
-    hwire m2 51.2 55.9 $y 0.4
+    hwire m2 51.2 [expr {[strip_x xrs 1] - 0.5}] $y 0.4
     via1 $px1 $y
 }
 # bottom plate to the substrate ring
