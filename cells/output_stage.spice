@@ -71,12 +71,17 @@ xrs ng sink_reset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.1
 
 * COPIER CASCODE BIAS
 * ibn is turned round by a PMOS pair into a replica stack. The top diode is the
-* cascode at 1/100 of its width, so its source sits where the copier's drain
-* does, and the long device below sets that voltage near 0.3 V at each corner.
-xbn1 ibn ibn vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-xbn2 vcasn ibn vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-xbn3 vcasn vcasn nbx vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=1 ad=1.2 as=1.2 pd=5.8 ps=5.8
-xbn4 nbx vcasn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=2 ad=0.55 as=0.55 pd=3.2 ps=3.2
+* cascode at 3/100 of its width, so at full scale its source sits where the
+* copier's drain does, and the triode device below holds that at 0.31 to 0.35 V
+* over the three corners.
+* The pair is long because at L = 2 the 4 V on xbn2 against 1.3 V on xbn1 raised
+* the replica current to 1.5 to 3.6 times ibn, most at VDDH 5.5 V and 70 C.
+* xbn2 is three times xbn1 (7.3 uA) so that vcasn recharges quickly after the
+* cascode's gate charge pulls it down when the sink is squeezed at ELEC = 0.5 V.
+xbn1 ibn ibn vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xbn2 vcasn ibn vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=3 as=3 pd=13 ps=13
+xbn3 vcasn vcasn nbx vss sky130_fd_pr__nfet_g5v0d10v5 w=7.2 l=1 ad=3.6 as=3.6 pd=15.4 ps=15.4
+xbn4 nbx vcasn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=2 ad=0.6 as=0.6 pd=3.4 ps=3.4
 
 * COPY SWITCH
 * Both ends sit near 1 V in the copy, so one NMOS is enough.

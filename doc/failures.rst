@@ -185,3 +185,16 @@ reset device (0.42/0.5) conducted 32 to 42 pA of subthreshold current from ng to
 the track switch, its dummy and the junctions together leaked about 0.15 pA. At 0.42/4 the reset leaks 0.07 pA and
 still empties the hold capacitor from 1.3 V in 0.8 us at ss_cold. The code-5 phase now ends 0.10% low at ff_hot.
 What the benches still show (about 0.8 uV/us) is ngspice's gmin across the junctions on ng.
+
+Copier drain bias from the replica mirror
+-----------------------------------------
+
+The replica that biases the copier cascode mirrored ibn through two 2/2 PMOS. xbn2 stood about 4 V against 1.3 V on
+xbn1, and at L = 2 the kit's PMOS current rises steeply with drain voltage, so the replica carried 3.8 to 9.1 uA
+instead of 2.55 uA, most at VDDH 5.5 V and 70 C. The copier drain sat at 0.23 to 0.46 V at full scale and 0.62 V at
+code 5 at ff_hot, where the cascode left saturation during the copy, so the code-5 pulse carried 1.1% net charge
+and compliance at ff_hot was 1.76%. A 2/8 pair fixed the current but made compliance worse, because the triode
+device had been sized for the inflated current and vcasn, charged by 2.55 uA alone, recovered slowly after the
+cascode's gate charge pulled it down at ELEC = 0.5 V. The pair is now 2/4 and 6/4 (7.3 uA), the top diode 7.2/1 and
+the triode device 1.2/2. The copier drain sits at 0.31 to 0.35 V at full scale at every corner, the code-5 net
+charge at ff_hot is 0.30%, and compliance is 0.64, 0.46 and 0.97% at tt, ss_cold and ff_hot (extracted).

@@ -1,9 +1,9 @@
 # COPIER CASCODE BIAS SIZES
 # Kept together so that a resize of the bias branch is one edit here.
-set bn1_w 2;   set bn1_l 2; set bn1_nf 1
-set bn2_w 2;   set bn2_l 2; set bn2_nf 1
-set bn3_w 2.4; set bn3_l 1; set bn3_nf 1
-set bn4_w 1.1; set bn4_l 2; set bn4_nf 1
+set bn1_w 2;   set bn1_l 4; set bn1_nf 1
+set bn2_w 6;   set bn2_l 4; set bn2_nf 1
+set bn3_w 7.2; set bn3_l 1; set bn3_nf 1
+set bn4_w 1.2; set bn4_l 2; set bn4_nf 1
 
 set gds_out build/layout/output_stage.gds
 
@@ -350,10 +350,11 @@ label_port ibp m2 0 [expr {[dev xci gate_y] - 0.2}] 0.6 [expr {[dev xci gate_y] 
 # MASTER CASCODE BIAS AND COPIER BIAS PMOS
 mos xbp pfet 2 4 1 95.0 $row_m
 mos xbn1 pfet $bn1_w $bn1_l $bn1_nf 101.0 $row_m
-mos xbn2 pfet $bn2_w $bn2_l $bn2_nf 105.5 $row_m
+# xbn2 is wider than xbn1, so it drops until both gate contacts share one row
+mos xbn2 pfet $bn2_w $bn2_l $bn2_nf 107.0 [expr {$row_m - ($bn2_w - $bn1_w) / 2.0}]
 set ring_top [lindex $nring 3]
 # sources go up to the ring on metal2, clear of the gate contacts
-foreach {name k} {xbp 1 xbn1 0 xbn2 0} {
+foreach {name k} {xbp 1 xbn1 0 xbn2 1} {
     set x [strip_x $name $k]
     via1 $x [strip_y $name]
     via1 $x $ring_top
@@ -475,8 +476,12 @@ vwire m1 [dev xbn4 x] [dev xbn4 gate_y] $y_vcasn 0.23
 hwire m1 [strip_x xbn4 1] [strip_x xbn3 0] [strip_y xbn4] 0.23
 strip_down xbn4 0 $py1
 # vcasn riser to the PMOS bias branch
-set x_vcasn [strip_x xbn2 1]
-stack13 $x_vcasn $y_vcasn
+# Its foot steps across on metal2 onto the xbn4 gate wire, because a via1 beside that wire
+# breaks metal1 spacing.
+set x_vcasn [strip_x xbn2 0]
+via1 [dev xbn4 x] $y_vcasn
+hwire m2 [expr {[dev xbn4 x] - 0.2}] [expr {$x_vcasn + 0.2}] $y_vcasn 0.4
+via2 $x_vcasn $y_vcasn
 via1 $x_vcasn [strip_y xbn2]
 via2 $x_vcasn [strip_y xbn2]
 vwire m3 $x_vcasn $y_vcasn [strip_y xbn2] 0.4
