@@ -243,6 +243,8 @@ the simulator. The plan now carries each of them.
   (doc/failures.rst, the ladder entries).
 - A single 64/1 master-like PMOS diode changes its current from 30.3 to 23.5 uA between 4.5 V and 0.5 V across
   it, which the cascodes must cover for the 20 MOhm output-resistance budget.
+- The cascode bias branches draw about 12 uA at tt against the plan's 6 uA, since the copier cascode's replica now
+  runs at 7.3 uA so that its gate recovers quickly when the sink is squeezed. The supply row absorbs it.
 - ngspice's default trapezoidal integration left a slow drift of up to 10% on a 0 V source's current at 0.5 uA in
   a divider settling run, which gear removed. The channel's code-5 net charge moved only from 0.60% to 0.63% with
   gear, so the channel benches keep the default. The compliance bench uses gear (doc/failures.rst).
