@@ -63,37 +63,38 @@ COPY, HOLD and GAP, and park in the second HOLD cycle and in GAP.
 
 ## Results
 
-Every figure below is from the CI run of commit 77bf2a1 (`bash .ci/run` on a clean clone), which ran
-`signoff run` on signoff/nonelle.toml, signoff/output_stage.toml and signoff/recovery_ota.toml. In the channel
-benches the output stage and the recovery OTA are extracted (capacitance only) and the divider, level shifters,
-test gates and interface buffers are schematic with junction areas and estimated wire loads. The two block rows at
-the end are on the extracted block alone. The margin is to the nearest limit at the worst corner.
+Every figure below is from the CI run of commit 1505430 (`bash .ci/run` on a clean clone), which ran
+`signoff run` on signoff/nonelle.toml, signoff/output_stage.toml and signoff/recovery_ota.toml. In the rows marked
+"extracted core" the output stage and the recovery OTA are simulated from their capacitance-only extraction, while
+the divider, level shifters, test gates and interface buffers are schematic with junction areas and estimated wire
+loads. The rows marked "extracted block" hold one drawn block alone. The margin is to the nearest limit at the
+worst corner.
 
-| Row | Limit | tt | ss_cold | ff_hot | Worst, margin | Unit |
-|---|---|---|---|---|---|---|
-| Full-scale amplitude, cathodic / anodic | 250 to 260 at tt, 245 to 265 | 253.0 / 252.7 | 252.5 / 252.5 | 253.8 / 253.5 | tt, 2.7 | uA |
-| Net charge of one full-scale pulse | at most 2 | 0.111 | 0.004 | 0.135 | ff_hot, 1.87 | % |
-| Source against sink mismatch, sigma of 20 seeds | at most 2.5 | 0.0058 | 0.0117 | 0.0070 | ss_cold, 2.49 | % |
-| Compliance deviation, ELEC 0.5 V to VDDH - 0.5 V | at most 2 | 0.63 | 0.62 | 1.76 | ff_hot, 0.24 | % |
-| Settling to 5% after each phase edge, worst of four | at most 300 (stretch 150) | 32.3 | 42.6 | 87.1 | ff_hot, 213 | ns |
-| Recovery current at VMID - 1 V / VMID + 1 V | 150 to 350 | 240.1 / 230.6 | 240.2 / 231.8 | 239.9 / 229.7 | ff_hot, 79.7 | nA |
-| Test-bus against electrode current, codes 5 and 255 | at most 1 | 0.197 | 0.252 | 0.175 | ss_cold, 0.75 | % |
-| Supply current beyond the stimulus, full-scale phase | at most 120 (tt) | 67.4 | | | tt, 52.6 | uA |
-| Recovery buffer phase margin, electrode / open | at least 60 | 90.9 / 85.3 | 91.0 / 85.0 | 90.8 / 85.7 | ss_cold, 25.0 | deg |
-| Seeds with DNL at most 0.9 LSB (stretch) | at least 16 of 20 | 20 of 20 | | | tt, 4 seeds | |
-| Sequencer bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | |
-| Largest voltage across a 1.8 V device | at most 1.95 | 1.839 | 1.755 | 1.920 | ff_hot, 0.030 | V |
-| Electrode offset from VMID at fire | at most 10 | 2.65 | 1.96 | 3.50 | ff_hot, 6.5 | mV |
-| Net charge and offset at fire, ff_hot with VDD 1.71 V, VDDH 4.5 V | at most 2 / 10 | | | 0.069 / 2.51 | ff_hot, 1.93 / 7.5 | % / mV |
-| Charge beyond the settled current, first 2 us of a code-5 anodic phase | at most 1 | 0.160 | 0.140 | 0.181 | ff_hot, 0.82 | pC |
-| DNL with nominal devices | at most 0.5 | 0.037 | 0.206 | 0.175 | ss_cold, 0.29 | LSB |
-| Net charge at codes 5 / 16 from a long idle | at most 2 | 0.125 / 0.052 | 0.050 / 0.000 | 1.105 / 0.206 | ff_hot, 0.89 | % |
-| Net charge with amplitude written to 128 during GAP | at most 2 | 0.111 | 0.004 | 0.135 | ff_hot, 1.87 | % |
-| Charge into ELEC at power-up, VDDH ramps of 1 us and 1 ms | at most 0.127 | 0.0069 | 0.0052 | 0.0086 | ff_hot, 0.118 | nC |
-| Gate drive towards closing of any switch at power-up | at most 0.3 | 0.0003 | 0.0003 | 0.0003 | ff_hot, 0.30 | V |
-| IREF ladder copy above its Vdsat, at the corner's VDD | at least 50 | 435 | 480 | 374 | ff_hot, 324 | mV |
-| Output stage alone, compliance deviation (extracted) | at most 2 | 0.56 | 0.51 | 1.64 | ff_hot, 0.36 | % |
-| Recovery OTA alone, current at a 1 V deviation (extracted) | 150 to 350 | 254.4 / 252.8 | 250.8 / 250.2 | 257.9 / 255.6 | ff_hot, 92.1 | nA |
+| Row | Netlist | Limit | tt | ss_cold | ff_hot | Worst, margin | Unit |
+|---|---|---|---|---|---|---|---|
+| Full-scale amplitude, cathodic / anodic | extracted core | 250 to 260 at tt, 245 to 265 | 253.0 / 252.7 | 252.7 / 252.5 | 253.9 / 253.5 | tt, 2.7 | uA |
+| Net charge of one full-scale pulse | extracted core | at most 2 | 0.110 | 0.063 | 0.157 | ff_hot, 1.84 | % |
+| Source against sink mismatch, sigma of 20 seeds | extracted core | at most 2.5 | 0.0067 | 0.0057 | 0.0078 | ff_hot, 2.49 | % |
+| Compliance deviation, ELEC 0.5 V to VDDH - 0.5 V | extracted core | at most 2 | 0.64 | 0.46 | 0.97 | ff_hot, 1.03 | % |
+| Settling to 5% after each phase edge, worst of four | extracted core | at most 300 (stretch 150) | 32.9 | 29.0 | 90.7 | ff_hot, 209 | ns |
+| Recovery current at VMID - 1 V / VMID + 1 V | extracted core | 150 to 350 | 240.1 / 230.6 | 240.2 / 231.8 | 239.9 / 229.7 | ff_hot, 79.7 | nA |
+| Test-bus against electrode current, codes 5 and 255 | extracted core | at most 1 | 0.197 | 0.234 | 0.175 | ss_cold, 0.77 | % |
+| Supply current beyond the stimulus, full-scale phase | extracted core | at most 120 (tt) | 68.9 | | | tt, 51.1 | uA |
+| Recovery buffer phase margin, electrode / open | extracted core | at least 60 | 90.9 / 85.3 | 90.9 / 85.0 | 90.8 / 85.7 | ss_cold, 25.0 | deg |
+| Seeds with DNL at most 0.9 LSB (stretch) | extracted core | at least 16 of 20 | 20 of 20 | | | tt, 4 seeds | |
+| Sequencer bench failures / unknown outputs after reset | RTL | 0 / 0 | 0 / 0 | | | | |
+| Largest voltage across a 1.8 V device | extracted core | at most 1.95 | 1.839 | 1.762 | 1.920 | ff_hot, 0.030 | V |
+| Electrode offset from VMID at fire | extracted core | at most 10 | 2.65 | 1.96 | 3.50 | ff_hot, 6.5 | mV |
+| Net charge / offset at fire, ff_hot with VDD 1.71 V and VDDH 4.5 V | extracted core | at most 2 / 10 | | | 0.088 / 2.51 | ff_hot, 1.91 / 7.5 | % / mV |
+| Charge beyond the settled current, first 2 us of a code-5 anodic phase | extracted core | at most 1 | 0.160 | 0.140 | 0.181 | ff_hot, 0.82 | pC |
+| DNL with nominal devices | extracted core | at most 0.5 | 0.037 | 0.206 | 0.175 | ss_cold, 0.29 | LSB |
+| Net charge at codes 5 / 16 from a long idle | extracted core | at most 2 | 0.125 / 0.051 | 0.048 / 0.007 | 0.298 / 0.132 | ff_hot, 1.70 | % |
+| Net charge with amplitude written to 128 during GAP | extracted core | at most 2 | 0.110 | 0.063 | 0.157 | ff_hot, 1.84 | % |
+| Charge into ELEC at power-up, VDDH ramps of 1 us and 1 ms | extracted core | at most 0.127 | 0.0069 | 0.0052 | 0.0086 | ff_hot, 0.118 | nC |
+| Gate drive towards closing of any switch at power-up | extracted core | at most 0.3 | 0.0003 | 0.0003 | 0.0003 | ff_hot, 0.30 | V |
+| IREF ladder copy above its Vdsat, at the corner's VDD | schematic (divider alone) | at least 50 | 435 | 480 | 374 | ff_hot, 324 | mV |
+| Output stage alone, compliance deviation | extracted block | at most 2 | 0.56 | 0.47 | 0.85 | ff_hot, 1.15 | % |
+| Recovery OTA alone, current at a 1 V deviation | extracted block | 150 to 350 | 254.4 / 252.8 | 250.8 / 250.2 | 257.9 / 255.6 | ff_hot, 92.1 | nA |
 
 The three planted circuit and logic faults of signoff/nonelle.toml are caught at every corner (the OTA tail at
 1:10, the gap counter loaded from duration, the track switch taken from the copier's own drain), and the layout
@@ -128,25 +129,28 @@ Both commands below install the Debian and Python packages that the project uses
 While designing, `signoff sim signoff/nonelle.toml BENCH --corner tt --samples 0` runs one bench at one corner.
 `make crossings` and `make safe_region` run the sweeps that are too long for CI.
 
-The CI run of commit 77bf2a1 took 14 min 29 s of wall time on 8 cores. The CPU times are ngspice's own analysis
+The CI run of commit 1505430 took 16 min 47 s of wall time on 8 cores. The CPU times are ngspice's own analysis
 times from that run's folders, which leave out netlist parsing, so the whole run used somewhat more than the
-80.9 CPU minutes that they add up to.
+91.1 CPU minutes that they add up to.
 
 | Bench | What it holds | Runs in a CI run | CPU time, s a run | CPU time, s in all |
 |---|---|---|---|---|
-| channel | Whole channel and sequencer, one 50/10/50 us pulse at full scale | 4 | 80 | 319 |
-| channel_cases | As channel, at codes 5 and 16 and with a code written during GAP | 9 | 76 | 686 |
-| mismatch | Channel without the sequencer, copy and 3 us of each phase | 60 | 18 | 1,099 |
-| compliance | As mismatch, ELEC ramped across the compliance range in each phase | 3 | 63 | 188 |
-| recovery | Channel in idle, ELEC forced 1 V each side of VMID | 3 | 20 | 61 |
-| testbus | Channel with the test gates and the OTA, codes 5 and 255 | 3 | 38 | 113 |
-| ota_loop | OTA loop broken by a Middlebrook probe, tail from the divider | 3 | 1.4 | 4 |
-| dnl | Divider and master, all 256 codes, nominal and 20 seeds | 23 | 85 | 1,963 |
-| power_up | Channel with VDD at 0 while VDDH ramps, then VDD with the reset state | 6 | 19 | 115 |
+| channel | Whole channel and sequencer, one 50/10/50 us pulse at full scale | 4 | 96 | 383 |
+| channel_cases | As channel, at codes 5 and 16 and with a code written during GAP | 9 | 79 | 710 |
+| mismatch | Channel without the sequencer, copy and 3 us of each phase | 60 | 21 | 1,264 |
+| compliance | As mismatch, ELEC ramped across the compliance range in each phase | 3 | 72 | 216 |
+| recovery | Channel in idle, ELEC forced 1 V each side of VMID | 3 | 21 | 64 |
+| testbus | Channel with the test gates and the OTA, codes 5 and 255 | 3 | 42 | 127 |
+| ota_loop | OTA loop broken by a Middlebrook probe, tail from the divider | 3 | 1.7 | 5 |
+| dnl | Divider and master, all 256 codes, nominal and 20 seeds | 23 | 95 | 2,180 |
+| power_up | Channel with VDD at 0 while VDDH ramps, then VDD with the reset state | 6 | 22 | 134 |
 | divider_headroom | Divider alone at the corner's VDD, into its real loads | 3 | 0.3 | 1 |
 | sequencer | Icarus self-checking bench and reset test | 1 | not measured | |
-| faults | OTA tail (recovery), track switch (channel) | 6 | | 281 |
-| output_stage_block, recovery_ota_block | Each drawn block alone, extracted | 6 | | 22 |
+| faults | OTA tail (recovery), track switch (channel) | 6 | | 352 |
+| output_stage_block, recovery_ota_block | Each drawn block alone, extracted | 6 | | 30 |
+
+The dnl sweep takes most of the CPU time. ngspice falls back to gmin stepping at almost every code of the DC sweep,
+and neither KLU, a Gray-code order nor other iteration limits removed that.
 
 ## Notes
 
@@ -154,7 +158,4 @@ times from that run's folders, which leave out netlist parsing, so the whole run
   carries less than its saturated current implies, by a share that grows with temperature. If silicon composes
   like one long device, the untrimmed widths are the right ones.
 - The code must change only while dac_enable is low or at its rising edge. The sequencer loads it there.
-- At ff_hot the code-5 copy is 1% high, because the copier's gate voltage at 5 uA is so low that its cascode leaves
-  saturation during the copy. The row holds with 0.9% to spare, and the copier drain bias is the next thing to
-  narrow.
 - Design failures met so far are in doc/failures.rst, and both reviews of the plan in doc/design_review.rst.
