@@ -14,23 +14,23 @@ design review.
 Results
 -------
 
-Schematic level shifters, divider and test gates, extracted output stage and recovery OTA, at commit a8fdf79 with
-the gate reset lengthened to 4 um (cells/output_stage.spice and layout/output_stage.tcl uncommitted at the time of
-the run). Made by::
+Schematic level shifters, divider and test gates, extracted output stage and recovery OTA, at commit 1505430. Made
+by::
 
     make safe_region
 
 which runs ``signoff run crossings/safe_region.toml --only spec -v -j 6 --out build/safe_region`` and copies the
-table to build/safe_region_summary.md (33 runs, 14 CPU minutes, 2 min 40 s on 6 cores).
+table to build/safe_region_summary.md (33 runs, 14.6 CPU minutes of ngspice analysis, and 2 min 49 s for its spec check
+on 6 cores).
 
 Longest safe cathodic phase at VDDH 4.5 V, in cycles (511 means that the current held for the whole register range):
 
 +------+-----+---------+--------+
 | Code | tt  | ss_cold | ff_hot |
 +======+=====+=========+========+
-| 255  | 274 | 287     | 253    |
+| 255  | 258 | 269     | 241    |
 +------+-----+---------+--------+
-| 224  | 420 | 435     | 396    |
+| 224  | 401 | 413     | 380    |
 +------+-----+---------+--------+
 | 192  | 511 | 511     | 511    |
 +------+-----+---------+--------+
@@ -54,21 +54,23 @@ Droop of a symmetric 178-cycle pulse at code 255 and VDDH 4.5 V, end of phase ag
 +----------+------+---------+--------+-------+
 | Phase    | tt   | ss_cold | ff_hot | Limit |
 +==========+======+=========+========+=======+
-| Cathodic | 0.43 | 0.40    | 0.52   | 2 %   |
+| Cathodic | 0.42 | 0.35    | 0.59   | 2 %   |
 +----------+------+---------+--------+-------+
 | Anodic   | 0.08 | 0.08    | 0.09   | 2 %   |
 +----------+------+---------+--------+-------+
 
 The 178-cycle pulse holds at every corner. ELEC reaches 0.52 V at its end at tt, and the sink keeps its current
-below the 0.5 V compliance edge for about another 96 cycles.
+below the 0.5 V compliance edge for about another 80 cycles.
 
 Notes
 -----
 
 - Only the electrode voltage limits the phase, at every corner, and codes up to 192 are safe over the whole
   register range.
-- ff_hot ends a little earlier than tt at codes 224 and 255. We put this down to the higher copier drain bias at ff,
-  which spends bottom-end compliance, and not to the held gate.
+- ff_hot ends a little earlier than tt at codes 224 and 255, and every corner a little earlier than before the
+  copier cascode's bias was narrowed (274, 287 and 253 cycles at code 255). The copier drain now sits at 0.31 to
+  0.35 V at every corner, which gives the compliance row its margin over the ramp but leaves the sink's stack to
+  leave saturation at a slightly higher electrode voltage late in a long phase. This was not analysed further.
 - The held copier gate no longer binds. At ff_hot it used to droop by 10 to 14 uV/us through the subthreshold
   current of the gate reset device, which cut every code to 165 to 271 cycles. With the reset 4 um long the droop
   is about 1 uV/us in simulation, and almost all of that is the simulator's gmin across the junctions on the gate.
