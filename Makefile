@@ -1,16 +1,17 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.setup
 
-.PHONY: setup rtl benches layout channel sequencer pytest test clean
+.PHONY: setup rtl benches layout channel sequencer flow pytest test clean
 
 # SET-UP
 $(STAMP): requirements.txt
 	apt-get update -qq && apt-get install -y -qq make patch >/dev/null
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
-	@for tool in signoff ngspice iverilog vvp yosys; do \
+	@for tool in signoff ngspice iverilog vvp yosys openroad magic netgen klayout; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	mkdir -p build && touch $@
 
@@ -48,6 +49,9 @@ channel: setup benches layout
 
 sequencer: setup
 	bash benches/sequencer.sh
+
+flow: setup
+	signoff sim signoff/nonelle.toml flow
 
 # TESTS
 pytest: setup
