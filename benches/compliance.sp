@@ -56,6 +56,7 @@ let d2 = abs(iamin-iamid)
 let deviation_pct = 100*((d1 gt d2)*d1 + (d1 le d2)*d2)/abs(iamid)
 print deviation_pct
 print icmid iamid
+wrdata compliance_iv.dat v(elec) i(vforce)
 
 * CPU TIME OF THE ANALYSES
 rusage time

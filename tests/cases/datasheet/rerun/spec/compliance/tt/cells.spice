@@ -1,0 +1,3 @@
+* The cells of bench compliance
+* output_stage, extracted by Magic
+* divider

@@ -1,0 +1,6 @@
+* The cells of bench compliance
+* output_stage, extracted by Magic
+* recovery_ota, extracted by Magic
+* divider
+* level_shifter
+* tgate

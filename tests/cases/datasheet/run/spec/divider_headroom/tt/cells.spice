@@ -1,0 +1,2 @@
+* The cells of bench divider_headroom
+* divider

@@ -1,0 +1,3 @@
+* The cells of bench dnl
+* output_stage, extracted by Magic
+* divider

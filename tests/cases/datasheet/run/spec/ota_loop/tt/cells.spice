@@ -1,0 +1,3 @@
+* The cells of bench ota_loop
+* recovery_ota, extracted by Magic
+* divider
