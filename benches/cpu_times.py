@@ -4,6 +4,7 @@ from collections import defaultdict
 from pathlib import Path
 
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$")
+COMMAND = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$")
 
 
 class ReportError(Exception):
@@ -47,6 +48,15 @@ def collect(root):
             continue
         totals[key][0] += 1
         totals[key][1] += seconds
+
+    # A command bench that runs ngspice itself prints the sum of its decks' times as cpu_s.
+    for log in sorted(root.glob("*/**/command.log")):
+        found = [COMMAND.match(line.strip()) for line in log.read_text(errors="replace").splitlines()]
+        found = [float(match.group(1)) for match in found if match]
+        if found:
+            key = bench_of(log, root)
+            totals[key][0] += 1
+            totals[key][1] += found[-1]
     return dict(totals), missing
 
 

@@ -59,3 +59,12 @@ def test_missing_folder_fails(tmp_path):
 
 def test_empty_folder_fails(tmp_path):
     assert cpu_times.main([str(tmp_path)]) == 1
+
+
+def test_command_bench_with_its_own_time(tmp_path):
+    folder = tmp_path.joinpath("nonelle", "spec", "model", "tt")
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("agreement_pct = 0.02\ncpu_s = 275.5\n")
+    totals, missing = cpu_times.collect(tmp_path)
+    assert totals[("nonelle", "main", "model")] == [1, pytest.approx(275.5)]
+    assert missing == []
