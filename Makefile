@@ -5,7 +5,7 @@ export PDK_ROOT FLOW_HOME
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.setup
 
-.PHONY: setup rtl benches layout channel sequencer flow pytest test clean
+.PHONY: setup rtl benches layout channel sequencer flow pytest test datasheet clean
 
 # SET-UP
 $(STAMP): requirements.txt
@@ -57,10 +57,17 @@ flow: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs with the release bars, so an open item fails as well.
 test: pytest benches layout
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=$$?; done; \
+	  signoff run --release $$config || status=$$?; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# DATASHEET
+# RUNS names the run folders of a whole sign-off run, RUN_NAME the run as the datasheet cites it.
+RUNS ?= build/signoff/nonelle build/signoff/output_stage build/signoff/recovery_ota
+datasheet:
+	$(PYTHON) doc/make_datasheet.py $(RUNS) --run "$(RUN_NAME)"
 
 clean:
 	rm -rf build

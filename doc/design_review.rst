@@ -212,7 +212,7 @@ worked its cases by hand. It found no serious fault.
      - minor
      - The supply row covers a phase and is not affected. The datasheet states the VDDH charge per pulse
        against gap.
-     - The datasheet (not written yet, listed in ``signoff/pending``).
+     - The datasheet's supply section, from the channel bench's VDDH current at tt.
    * - DR19
      - VMID now takes charge that is not electrode current, about 1.9 pC at code 5 when park closes and the
        copy error through GAP. A net charge read from the VMID source would be 0.8% off at code 5.
@@ -248,3 +248,27 @@ the simulator. The plan now carries each of them.
 - ngspice's default trapezoidal integration left a slow drift of up to 10% on a 0 V source's current at 0.5 uA in
   a divider settling run, which gear removed. The channel's code-5 net charge moved only from 0.60% to 0.63% with
   gear, so the channel benches keep the default. The compliance bench uses gear (doc/failures.rst).
+
+Findings of the model runs
+--------------------------
+
+The model bench (benches/model, model/) was run at tt, ss_cold and ff_hot at commit 41e86ce, and once more at
+each corner on a copy with tests/faults/track_from_copier_drain.patch applied. What it found against the plan:
+
+- The held gate leaks 3 to 4 pA at every corner, 0 C included, against the plan's 1 pA. Runs of each device alone
+  showed that it is ngspice's gmin (1e-12 S) across the four junctions on the held gate, not a device leakage of
+  the kit's models. The droop costs 0.04 to 0.08% of the phase charge against the plan's 0.05%, and every
+  channel bench carries it too, so the net-charge rows are pessimistic by that much. A smaller gmin was not tried.
+- The charge noise of one pulse, estimated from .noise runs, is about 15 pC (0.12%) at full scale and 0.18 to
+  0.21% at code 5, one sigma. The sampled noise of the held gate dominates, at about 160 uV rms against 36 uV of
+  kT/C alone, because the master's and the copier's channel noise is sampled with it. The plan budgets the random
+  part of the copy error at 0.1%, which the mismatch rows meet (0.008% sigma) and this per-pulse noise estimate
+  does not. The estimate adds the parts as if independent and ignores the master's slow noise, which is common to
+  the copy and the anodic phase, so it errs high. It averages out over pulses and moves the drift by under 2 mV.
+- Adding the bit currents of the divider misses code 255 by 0.13 to 0.34 LSB, so the model takes the measured ratio
+  at the codes that the sweep runs and adds bits only between them.
+- With the track switch on the copier's own drain, the copier's cascode is cut off during the copy and the sink
+  copies almost nothing (a copy step of -99.3 to -99.97% at full scale). The model follows the transistors
+  (agreement 0.009 to 0.019%), so model_agreement cannot catch that fault. The drift fails at every corner instead,
+  by 1,817 to 2,264 mV, with the electrode leaving the compliance range after 16 to 20 pulses, and that is the
+  second [[fault]] entry of the fault in signoff/nonelle.toml.

@@ -514,12 +514,14 @@ def safe_region(root):
     return list_table(header, out), run.group(1), run.group(2).strip()
 
 
-def readme_not_built(root):
+def readme_not_run(root):
+    """The bullet list of the README's Not run section, as reStructuredText."""
     text = need(root / "README.md", "README").read_text()
-    for paragraph in text.split("\n\n"):
-        if "signoff/pending" in paragraph and "not built" in paragraph:
-            return re.sub(r"(?<!`)`([^`]+)`(?!`)", r"``\1``", " ".join(paragraph.split()))
-    raise DatasheetError("README.md has no paragraph on what is not built yet")
+    match = re.search(r"^## Not run\n(.*?)(?=^## |\Z)", text, re.M | re.S)
+    if not match or not match.group(1).strip():
+        raise DatasheetError("README.md has no Not run section")
+    body = "\n".join(line for line in match.group(1).strip().splitlines())
+    return re.sub(r"(?<!`)`([^`]+)`(?!`)", r"``\1``", body)
 
 
 def drawn_areas(folders):
@@ -545,6 +547,19 @@ def command_figure(folders, bench, name):
     found = None
     for folder in folders:
         for log in sorted((folder / "spec" / bench).glob("*/command.log")):
+            for line in log.read_text().splitlines():
+                key, equals, number = line.partition("=")
+                if equals and key.strip() == name:
+                    found = float(number)
+    return found
+
+
+def command_figure_at(folders, bench, corner, name):
+    """NAME = number from one corner's run of a command bench, from the last folder that has it."""
+    found = None
+    for folder in folders:
+        log = folder / "spec" / bench / corner / "command.log"
+        if log.is_file():
             for line in log.read_text().splitlines():
                 key, equals, number = line.partition("=")
                 if equals and key.strip() == name:
@@ -754,23 +769,30 @@ def recovery_plot(paths, corners, plots, name, run):
         axes.axvline(deviation, color="grey", lw=0.5)
     axes.set_xlabel("ELEC - VMID (V)")
     axes.set_ylabel("Recovery current (nA)")
-    axes.set_title("Recovery buffer in IDLE (model), limits of 150 and 350 nA at 1 V", fontsize=10)
+    axes.set_title("Recovery buffer in IDLE (model bench's block run), limits of 150 and 350 nA at 1 V", fontsize=10)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     return save_plot(figure, plots, name, run)
 
 
-def drift_plot(paths, corners, plots, name, run):
-    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    for corner, path in paths.items():
+def drift_plot(paths, corners, offsets, plots, name, run):
+    """ELEC less the buffer's settled point at each corner, one panel a corner."""
+    figure, panels = plt.subplots(len(paths), 1, figsize=FIGURE_SIZE, sharex=True, squeeze=False)
+    for axes, (corner, path) in zip(panels[:, 0], paths.items()):
         data = read_csv_columns(path, ["pulse", "time_s", "elec_v"])
         vmid = corners[corner]["params"]["vddh"] / 2
-        axes.plot(data[:, 0], (data[:, 2] - vmid) * 1e3, color=CORNER_COLOURS.get(corner), lw=1, label=corner)
-    axes.set_xlabel("Pulse")
-    axes.set_ylabel("ELEC - VMID before each pulse (mV)")
-    axes.set_title("Electrode drift over 10,000 full-scale pulses at 168 Hz (model)", fontsize=10)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
+        if offsets.get(corner) is None:
+            raise DatasheetError(f"model/{corner}: no ota_offset_mv for the drift plot")
+        distance = (data[:, 2] - vmid) * 1e3 - offsets[corner]
+        axes.plot(data[:, 0], distance, color=CORNER_COLOURS.get(corner), lw=0.6)
+        axes.text(0.01, 0.9, f"{corner}, largest {np.max(np.abs(distance)):.2f} mV", transform=axes.transAxes,
+                  fontsize=7, va="top")
+        axes.grid(alpha=0.3)
+        axes.tick_params(labelsize=7)
+    panels[-1, 0].set_xlabel("Pulse")
+    panels[len(paths) // 2, 0].set_ylabel("ELEC less settled point (mV)", fontsize=8)
+    panels[0, 0].set_title("Electrode drift over 10,000 full-scale pulses at 168 Hz (model), limit 50 mV",
+                           fontsize=10)
     return save_plot(figure, plots, name, run)
 
 
@@ -869,8 +891,9 @@ def write_datasheet(args):
         model_names = (
             recovery_plot(corner_runs(folders, "model", "recovery_iv.csv", corners), corners, plots,
                           "datasheet_recovery.png", run),
-            drift_plot(corner_runs(folders, "model", "drift.csv", corners), corners, plots,
-                       "datasheet_drift.png", run))
+            drift_plot(corner_runs(folders, "model", "drift.csv", corners), corners,
+                       {corner: command_figure_at(folders, "model", corner, "ota_offset_mv") for corner in corners},
+                       plots, "datasheet_drift.png", run))
     layout_name = layout_plot(layouts, areas, plots, "datasheet_layout.png", run)
     supply = supply_figures(time, columns, vdd)
 
@@ -943,9 +966,27 @@ def write_datasheet(args):
         text.append("The recovery buffer returns ELEC to VMID between pulses with a limited current. The Python "
                     "model takes its parameters from block runs at each corner and runs 10,000 pulses.\n")
         text.append(characteristics_table(model_rows, collected, rows, corners))
+    noise = {corner: command_figure_at(folders, "model", corner, "charge_noise_full_scale_pc")
+             for corner in corners}
+    noise_code5 = {corner: command_figure_at(folders, "model", corner, "charge_noise_pct_5") for corner in corners}
+    noise = {corner: value for corner, value in noise.items() if value is not None}
+    noise_code5 = {corner: value for corner, value in noise_code5.items() if value is not None}
+    if model_rows and ("tt" not in noise or "tt" not in noise_code5):
+        raise DatasheetError("model/tt: no charge_noise_full_scale_pc or charge_noise_pct_5 in its command.log")
+    if model_rows:
+        text.append(
+            "The charge noise of one pulse is an estimate from .noise runs of each phase's output current and of "
+            "the held gate in the copy state, integrated over the phase, because ngspice has no periodic noise "
+            "analysis and its devices are silent in transient. The parts are added as if independent, so the "
+            "estimate errs high. One sigma at full scale is "
+            + ", ".join(f"{noise[corner]:.1f} pC at {corner}" for corner in noise)
+            + " (about 0.12% of the phase charge), and at code 5 "
+            + ", ".join(f"{noise_code5[corner]:.2f}% at {corner}" for corner in noise_code5)
+            + ". The drift run draws each pulse's noise from it with a fixed seed.\n")
     if model_names:
         text.append(figure_block(model_names[0], f"Recovery current against electrode voltage. {caption_tail}"))
-        text.append(figure_block(model_names[1], f"Electrode voltage before each pulse. {caption_tail}"))
+        text.append(figure_block(model_names[1], "Electrode voltage when the recovery buffer comes back on after "
+                                 f"each pulse and just before the next. {caption_tail}"))
     if len(model_rows) < len(MODEL):
         text.append("The model rows " + ", ".join(name for _, name, _ in MODEL if name not in collected) +
                     " are pending and were not run, so this section has no model figures yet (see Not run).\n")
@@ -999,10 +1040,13 @@ def write_datasheet(args):
                              f"{caption_tail}"))
 
     text.append(section("Not run"))
-    text.append(readme_not_built(root) + "\n")
+    text.append(readme_not_run(root) + "\n")
     pending_lines = [[name, reason] for name, reason in pending.values()]
-    text.append("Pending items when this datasheet was made:\n")
-    text.append(list_table(["Item", "Reason"], pending_lines, [30, 70]))
+    if pending_lines:
+        text.append("Pending items when this datasheet was made:\n")
+        text.append(list_table(["Item", "Reason"], pending_lines, [30, 70]))
+    else:
+        text.append("Nothing stood in signoff/pending when this datasheet was made.\n")
     restricted = []
     for name in wanted:
         spec = rows[name]

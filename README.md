@@ -63,12 +63,16 @@ COPY, HOLD and GAP, and park in the second HOLD cycle and in GAP.
 
 ## Results
 
-Every figure below is from the CI run of commit 1505430 (`bash .ci/run` on a clean clone), which ran
-`signoff run` on signoff/nonelle.toml, signoff/output_stage.toml and signoff/recovery_ota.toml. In the rows marked
-"extracted core" the output stage and the recovery OTA are simulated from their capacitance-only extraction, while
-the divider, level shifters, test gates and interface buffers are schematic with junction areas and estimated wire
-loads. The rows marked "extracted block" hold one drawn block alone. The margin is to the nearest limit at the
-worst corner.
+The datasheet, doc/datasheet.rst, gives every figure at each corner with its plots, and is made by
+doc/make_datasheet.py from a sign-off run's folders. The table below keeps the worst corner's margin to each
+limit. The channel figures are from the CI run of commit 1505430 (`bash .ci/run` on a clean clone), which ran
+`signoff run` on signoff/nonelle.toml, signoff/output_stage.toml and signoff/recovery_ota.toml. The model rows are
+from `signoff sim signoff/nonelle.toml model` at each corner at commit 41e86ce, and the flow rows from
+`signoff sim signoff/nonelle.toml flow` at 0007a1e. In the rows marked "extracted core" the output stage and the
+recovery OTA are simulated from their capacitance-only extraction, while the divider, level shifters, test gates
+and interface buffers are schematic with junction areas and estimated wire loads. The rows marked "extracted block"
+hold one drawn block alone. Rows marked "model" are the Python model's, with its parameters taken from block runs
+on the extracted core at the same corner.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot | Worst, margin | Unit |
 |---|---|---|---|---|---|---|---|
@@ -95,15 +99,50 @@ worst corner.
 | IREF ladder copy above its Vdsat, at the corner's VDD | schematic (divider alone) | at least 50 | 435 | 480 | 374 | ff_hot, 324 | mV |
 | Output stage alone, compliance deviation | extracted block | at most 2 | 0.56 | 0.47 | 0.85 | ff_hot, 1.15 | % |
 | Recovery OTA alone, current at a 1 V deviation | extracted block | 150 to 350 | 254.4 / 252.8 | 250.8 / 250.2 | 257.9 / 255.6 | ff_hot, 92.1 | nA |
+| Model against transistors, net charge at codes 5, 16, 128 and 255 | model | at most 0.3 | 0.020 | 0.020 | 0.012 | tt, 0.28 | % |
+| Electrode drift over 10,000 full-scale pulses at 168 Hz | model | at most 50 | 2.19 | 1.73 | 2.87 | ff_hot, 47.1 | mV |
+| Recovery buffer offset, settled point less VMID (stretch) | model | none | 2.65 | 1.96 | 3.50 | | mV |
+| Sequencer routing, DRC and antenna violations | routed | 0 | 0 | | | | |
+| Sequencer setup / hold slack, slow and fast Liberty with a 5% derate | routed | at least 0 | 573.8 / 0.282 | | | fast, 0.282 | ns |
 
 The three planted circuit and logic faults of signoff/nonelle.toml are caught at every corner (the OTA tail at
 1:10, the gap counter loaded from duration, the track switch taken from the copier's own drain), and the layout
 fault of signoff/output_stage.toml (one master unit on the wrong gate) is caught by LVS. Both drawn blocks are DRC
 clean in Magic's full rules and the kit's KLayout deck and match their schematics in netgen.
 
-The rows of the model, the drift, the OTA offset and the sequencer's flow are not built yet. They stand in
-`signoff/pending` with the datasheet, and CI prints that list. The corner crossings are recorded in
-doc/crossings.rst and the safe region of code and phase length in doc/safe_region.rst.
+The faults of signoff/nonelle.toml are caught at every corner: the OTA tail at 1:10 (recovery), the gap counter
+loaded from duration (sequencer bench), and the track switch taken from the copier's own drain, which fails the net
+charge and, through the model, the drift (the sink copies almost nothing, so the electrode leaves the compliance
+range within about 20 pulses). The layout fault of signoff/output_stage.toml (one master unit on the wrong gate) is
+caught by LVS. Both drawn blocks are DRC clean in Magic's full rules and the kit's KLayout deck and match their
+schematics in netgen. The corner crossings are recorded in doc/crossings.rst and the safe region of code and phase
+length in doc/safe_region.rst.
+
+## Model
+
+model/ holds the error and noise model of one channel (numpy and scipy). The source current is the divider ratio
+times the master gain times IREF, and the sink current is the master current in the copy plus the step that the
+track switch leaves on the held gate, moved by the sink's output conductance as the electrode charges and by the
+droop of the held gate. The charge at the four phase edges comes from a copy run, and the electrode is the
+5.6 kOhm and 100 nF of the benches. The charge noise of a pulse is an estimate from `.noise` runs of each phase
+and of the copy state, because ngspice has no periodic noise analysis. The drift steps the electrode over 10,000
+full-scale pulses at 168 Hz, each with the model's net charge and a seeded noise draw, and lets the recovery
+buffer's measured current against electrode voltage act between pulses.
+
+The model bench (`python3 -m model.bench`, a command bench of signoff/nonelle.toml) runs the block decks of
+benches/model/ at each corner, writes params.json, fits nothing to the transistor pulses, and only then compares
+the model's net charge with whole-channel pulses at codes 5, 16, 128 and 255. It also writes drift.csv and
+recovery_iv.csv for the datasheet.
+
+## Sequencer flow
+
+flow/run.sh takes rtl/sequencer.sv through the stock OpenROAD flow on sky130_fd_sc_hd (read_slang in Yosys) with
+CORNERS = slow fast, then times the routed block at the slow (ss, 100 C, 1.60 V, maximum RC) and fast (ff, -40 C,
+1.95 V, minimum RC) Liberty corners with a 5% derate, one corner a session. The kit has no Liberty at 1.71 V and
+0 to 70 C, so these two lie just outside the range on each side. The inputs and outputs are each given 20% of the
+724.6 ns period. The routed sequencer has 311 cells on a 120 x 120 um die and draws 5.7 uW (3.2 uA) at the
+typical corner with an input activity of 0.1, in place of the plan's 5 uA estimate for the sequencer and its
+interface buffers (the buffers themselves are in the channel benches' supply figure).
 
 ## Sign-off
 
@@ -119,15 +158,17 @@ three corners, the mismatch seeds and the planted faults, and its last line give
 
 ## Running it
 
-The machine needs ngspice with d_cosim, Icarus Verilog, Yosys, Magic, netgen, KLayout and `signoff` on the PATH.
+The machine needs ngspice with d_cosim, Icarus Verilog, Yosys, OpenROAD with its flow scripts in $FLOW_HOME
+(default /opt/orfs/flow), Magic, netgen, KLayout and `signoff` on the PATH.
 Both commands below install the Debian and Python packages that the project uses first.
 
     make channel    # the whole channel under sequencer control at tt, prints the pulse figures
-    make test       # Python tests, the layouts, then signoff run on every configuration, then the pending list
+    make test       # Python tests, the layouts, then signoff run --release on every configuration, then the pending list
 
 `.ci/run` calls `make test`, then prints each bench's CPU time from the run folders and its own elapsed time.
 While designing, `signoff sim signoff/nonelle.toml BENCH --corner tt --samples 0` runs one bench at one corner.
-`make crossings` and `make safe_region` run the sweeps that are too long for CI.
+`make crossings` and `make safe_region` run the sweeps that are too long for CI. After a whole run,
+`make datasheet RUN_NAME="..."` remakes doc/datasheet.rst and its plots from build/signoff.
 
 The CI run of commit 1505430 took 16 min 47 s of wall time on 8 cores. The CPU times are ngspice's own analysis
 times from that run's folders, which leave out netlist parsing, so the whole run used somewhat more than the
@@ -159,3 +200,14 @@ and neither KLU, a Gray-code order nor other iteration limits removed that.
   like one long device, the untrimmed widths are the right ones.
 - The code must change only while dac_enable is low or at its rising edge. The sequencer loads it there.
 - Design failures met so far are in doc/failures.rst, and both reviews of the plan in doc/design_review.rst.
+
+## Not run
+
+- Mismatch seeds at ss_cold and ff_hot for the DNL, and at the corner crossings (nominal devices only there).
+- Power-up at more than four cases a ramp, and codes between the rows of the safe-region table.
+- Antenna and density checks of the drawn blocks, and any layout of the divider, level shifters and test gates,
+  so the channel's area against its 0.05 mm2 target is not known.
+- KLayout DRC, LVS and a gate-level simulation of the routed sequencer. Its violations are the router's and the
+  antenna checker's counts.
+- The model at the corner crossings and with mismatch seeds, and `.noise` runs at codes 16 and 128, which take
+  their spectra by interpolation between codes 5 and 255.
