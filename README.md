@@ -65,10 +65,9 @@ COPY, HOLD and GAP, and park in the second HOLD cycle and in GAP.
 
 The datasheet, doc/datasheet.rst, gives every figure at each corner with its plots, and is made by
 doc/make_datasheet.py from a sign-off run's folders. The table below keeps the worst corner's margin to each
-limit. The channel figures are from the CI run of commit 1505430 (`bash .ci/run` on a clean clone), which ran
-`signoff run` on signoff/nonelle.toml, signoff/output_stage.toml and signoff/recovery_ota.toml. The model rows are
-from `signoff sim signoff/nonelle.toml model` at each corner at commit 41e86ce, and the flow rows from
-`signoff sim signoff/nonelle.toml flow` at 0007a1e. In the rows marked "extracted core" the output stage and the
+limit. Every figure is from the CI run of commit 08aa231 (`bash .ci/run` on a clean clone), which ran
+`signoff run --release` on signoff/nonelle.toml, signoff/output_stage.toml and signoff/recovery_ota.toml and ended
+SIGNOFF PASS on all three. In the rows marked "extracted core" the output stage and the
 recovery OTA are simulated from their capacitance-only extraction, while the divider, level shifters, test gates
 and interface buffers are schematic with junction areas and estimated wire loads. The rows marked "extracted block"
 hold one drawn block alone. Rows marked "model" are the Python model's, with its parameters taken from block runs
@@ -170,25 +169,27 @@ While designing, `signoff sim signoff/nonelle.toml BENCH --corner tt --samples 0
 `make crossings` and `make safe_region` run the sweeps that are too long for CI. After a whole run,
 `make datasheet RUN_NAME="..."` remakes doc/datasheet.rst and its plots from build/signoff.
 
-The CI run of commit 1505430 took 16 min 47 s of wall time on 8 cores. The CPU times are ngspice's own analysis
-times from that run's folders, which leave out netlist parsing, so the whole run used somewhat more than the
-91.1 CPU minutes that they add up to.
+The CI run of commit 08aa231 took 25 min 29 s of wall time on 8 cores. The CPU times are ngspice's own analysis
+times from that run's folders (the model bench prints the sum over its decks), which leave out netlist parsing, so
+the whole run used somewhat more than the 119.2 CPU minutes that they add up to. The flow bench ran OpenROAD on two
+cores for about 2 minutes of wall time.
 
 | Bench | What it holds | Runs in a CI run | CPU time, s a run | CPU time, s in all |
 |---|---|---|---|---|
-| channel | Whole channel and sequencer, one 50/10/50 us pulse at full scale | 4 | 96 | 383 |
-| channel_cases | As channel, at codes 5 and 16 and with a code written during GAP | 9 | 79 | 710 |
-| mismatch | Channel without the sequencer, copy and 3 us of each phase | 60 | 21 | 1,264 |
-| compliance | As mismatch, ELEC ramped across the compliance range in each phase | 3 | 72 | 216 |
-| recovery | Channel in idle, ELEC forced 1 V each side of VMID | 3 | 21 | 64 |
-| testbus | Channel with the test gates and the OTA, codes 5 and 255 | 3 | 42 | 127 |
-| ota_loop | OTA loop broken by a Middlebrook probe, tail from the divider | 3 | 1.7 | 5 |
+| channel | Whole channel and sequencer, one 50/10/50 us pulse at full scale | 4 | 95 | 379 |
+| channel_cases | As channel, at codes 5 and 16 and with a code written during GAP | 9 | 80 | 719 |
+| mismatch | Channel without the sequencer, copy and 3 us of each phase | 60 | 20 | 1,191 |
+| compliance | As mismatch, ELEC ramped across the compliance range in each phase | 3 | 63 | 189 |
+| recovery | Channel in idle, ELEC forced 1 V each side of VMID | 3 | 24 | 72 |
+| testbus | Channel with the test gates and the OTA, codes 5 and 255 | 3 | 45 | 136 |
+| ota_loop | OTA loop broken by a Middlebrook probe, tail from the divider | 3 | 1.9 | 6 |
 | dnl | Divider and master, all 256 codes, nominal and 20 seeds | 23 | 95 | 2,180 |
 | power_up | Channel with VDD at 0 while VDDH ramps, then VDD with the reset state | 6 | 22 | 134 |
 | divider_headroom | Divider alone at the corner's VDD, into its real loads | 3 | 0.3 | 1 |
-| sequencer | Icarus self-checking bench and reset test | 1 | not measured | |
-| faults | OTA tail (recovery), track switch (channel) | 6 | | 352 |
-| output_stage_block, recovery_ota_block | Each drawn block alone, extracted | 6 | | 30 |
+| model | Block decks and four whole-channel pulses, then the model | 3 | 324 | 973 |
+| sequencer, flow | Icarus bench and reset test; OpenROAD flow and timing | 1 each | not measured | |
+| faults | OTA tail (recovery), track switch (channel and model) | 9 | | 1,147 |
+| output_stage_block, recovery_ota_block | Each drawn block alone, extracted | 6 | | 26 |
 
 The dnl sweep takes most of the CPU time. ngspice falls back to gmin stepping at almost every code of the DC sweep,
 and neither KLU, a Gray-code order nor other iteration limits removed that.
