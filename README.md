@@ -95,7 +95,7 @@ on the extracted core at the same corner.
 | Net charge with amplitude written to 128 during GAP | extracted core | at most 2 | 0.110 | 0.063 | 0.157 | ff_hot, 1.84 | % |
 | Charge into ELEC at power-up, VDDH ramps of 1 us and 1 ms | extracted core | at most 0.127 | 0.0069 | 0.0052 | 0.0086 | ff_hot, 0.118 | nC |
 | Gate drive towards closing of any switch at power-up | extracted core | at most 0.3 | 0.0003 | 0.0003 | 0.0003 | ff_hot, 0.30 | V |
-| IREF ladder copy above its Vdsat, at the corner's VDD | schematic (divider alone) | at least 50 | 435 | 480 | 374 | ff_hot, 324 | mV |
+| IREF ladder copy above its Vdsat, at the corner's VDD | extracted core (divider into its real loads) | at least 50 | 435 | 480 | 374 | ff_hot, 324 | mV |
 | Output stage alone, compliance deviation | extracted block | at most 2 | 0.56 | 0.47 | 0.85 | ff_hot, 1.15 | % |
 | Recovery OTA alone, current at a 1 V deviation | extracted block | 150 to 350 | 254.4 / 252.8 | 250.8 / 250.2 | 257.9 / 255.6 | ff_hot, 92.1 | nA |
 | Model against transistors, net charge at codes 5, 16, 128 and 255 | model | at most 0.3 | 0.020 | 0.020 | 0.012 | tt, 0.28 | % |
