@@ -198,3 +198,28 @@ device had been sized for the inflated current and vcasn, charged by 2.55 uA alo
 cascode's gate charge pulled it down at ELEC = 0.5 V. The pair is now 2/4 and 6/4 (7.3 uA), the top diode 7.2/1 and
 the triode device 1.2/2. The copier drain sits at 0.31 to 0.35 V at full scale at every corner, the code-5 net
 charge at ff_hot is 0.30%, and compliance is 0.64, 0.46 and 0.97% at tt, ss_cold and ff_hot (extracted).
+
+Divider code from the sum of its bits
+-------------------------------------
+
+The first model built every code from the zero-scale ratio plus the step of each bit that is set. In the kit's
+model the ladder does not superpose exactly, and the sum missed the measured code 255 by 0.13 to 0.34 LSB over the
+three corners, which at full scale is a current error larger than the net charge being modelled. The divider deck
+now measures the codes that the comparison uses (5, 16, 128 and 255) as well as each bit, and the model takes a
+measured ratio where it has one and adds bits only between them.
+
+Copy-state noise spectrum not finite
+------------------------------------
+
+The .noise run of the copy state, which gives the noise sampled onto the held gate, turned NaN above about
+160 MHz, because the fully-on g5v0d10v5 switches in the loop have negative thermal noise in the kit's model. The
+model bench now checks that every spectrum is positive and finite, cuts the copy-state band where it stops being
+so, and adds kT/C of the held gate in place of the part that was cut. The phase spectra are checked up to 10 MHz
+and are finite there.
+
+Drift read as a figure without its prefix
+-----------------------------------------
+
+One ss_cold run of the model bench printed drift_mv = 1.54, and signoff judged it "not measured", guessing that a
+value that far under the 50 mV limit lacked its unit's prefix. A few mV is the expected drift, so the model bench
+lists drift_mv in as_printed. The rerun of the same corner printed 1.73 mV and was judged in either case.

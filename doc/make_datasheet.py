@@ -542,24 +542,14 @@ def drawn_areas(folders):
     return areas, sources
 
 
-def command_figure(folders, bench, name):
-    """The last value printed as NAME = number in a command bench's log, from the last folder that has one."""
+def command_figure(folders, bench, name, corner="*"):
+    """The last value printed as NAME = number in a command bench's log, from the last folder that has one.
+
+    corner names one corner's run, and the default takes any run of the bench.
+    """
     found = None
     for folder in folders:
-        for log in sorted((folder / "spec" / bench).glob("*/command.log")):
-            for line in log.read_text().splitlines():
-                key, equals, number = line.partition("=")
-                if equals and key.strip() == name:
-                    found = float(number)
-    return found
-
-
-def command_figure_at(folders, bench, corner, name):
-    """NAME = number from one corner's run of a command bench, from the last folder that has it."""
-    found = None
-    for folder in folders:
-        log = folder / "spec" / bench / corner / "command.log"
-        if log.is_file():
+        for log in sorted((folder / "spec" / bench).glob(f"{corner}/command.log")):
             for line in log.read_text().splitlines():
                 key, equals, number = line.partition("=")
                 if equals and key.strip() == name:
@@ -892,7 +882,7 @@ def write_datasheet(args):
             recovery_plot(corner_runs(folders, "model", "recovery_iv.csv", corners), corners, plots,
                           "datasheet_recovery.png", run),
             drift_plot(corner_runs(folders, "model", "drift.csv", corners), corners,
-                       {corner: command_figure_at(folders, "model", corner, "ota_offset_mv") for corner in corners},
+                       {corner: command_figure(folders, "model", "ota_offset_mv", corner) for corner in corners},
                        plots, "datasheet_drift.png", run))
     layout_name = layout_plot(layouts, areas, plots, "datasheet_layout.png", run)
     supply = supply_figures(time, columns, vdd)
@@ -966,9 +956,9 @@ def write_datasheet(args):
         text.append("The recovery buffer returns ELEC to VMID between pulses with a limited current. The Python "
                     "model takes its parameters from block runs at each corner and runs 10,000 pulses.\n")
         text.append(characteristics_table(model_rows, collected, rows, corners))
-    noise = {corner: command_figure_at(folders, "model", corner, "charge_noise_full_scale_pc")
+    noise = {corner: command_figure(folders, "model", "charge_noise_full_scale_pc", corner)
              for corner in corners}
-    noise_code5 = {corner: command_figure_at(folders, "model", corner, "charge_noise_pct_5") for corner in corners}
+    noise_code5 = {corner: command_figure(folders, "model", "charge_noise_pct_5", corner) for corner in corners}
     noise = {corner: value for corner, value in noise.items() if value is not None}
     noise_code5 = {corner: value for corner, value in noise_code5.items() if value is not None}
     if model_rows and ("tt" not in noise or "tt" not in noise_code5):
