@@ -222,4 +222,4 @@ Drift read as a figure without its prefix
 
 One ss_cold run of the model bench printed drift_mv = 1.54, and signoff judged it "not measured", guessing that a
 value that far under the 50 mV limit lacked its unit's prefix. A few mV is the expected drift, so the model bench
-lists drift_mv in as_printed. The rerun of the same corner printed 1.73 mV and was judged in either case.
+lists drift_mv in as_printed, and every later run, the CI run included, judged it.
