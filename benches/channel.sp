@@ -6,6 +6,7 @@ one full-scale biphasic pulse of the whole channel under sequencer control
 .include benches/electrode.spice
 
 .param amp=255 amp_after=255 tstep=1 tfire=3u
+.param duration=69 gap=14 test=0 polarity=0 trim=0
 .include benches/sequenced.spice
 
 .control

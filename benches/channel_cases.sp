@@ -10,6 +10,7 @@ a pulse fired from a long idle at a chosen code, with a code written during GAP
 * idle level, where the input diode is slowest at low codes. amp_after is
 * written at 70 us, inside GAP, and the registered copy must ignore it.
 .param amp=5 amp_after=5 tstep=70u tfire=3u
+.param duration=69 gap=14 test=0 polarity=0 trim=0
 .include benches/sequenced.spice
 
 .control

@@ -13,7 +13,7 @@ vhh hh 0 {vddh}
 vcode code 0 {vdd*code_high}
 
 * DIVIDER
-xdiv iref iout ibp ibn iota code code code code code code code code hi lo vdd vddh 0 divider
+xdiv iref iout ibp ibn iota code code code code code code code code lo lo lo lo lo hi lo vdd vddh 0 divider
 
 * LOADS
 * The real master input, cascode bias diodes and recovery tail. vout reads the

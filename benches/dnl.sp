@@ -29,7 +29,7 @@ vlo lo 0 0
 * held off. The rest of the channel is left out, because its latches cost gmin stepping at every
 * code and move no current here.
 vvddh_controls high 0 {vddh}
-xdiv iref iin ibp ibn iota bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 hi lo vdd vddh 0 divider
+xdiv iref iin ibp ibn iota bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 lo lo lo lo lo hi lo vdd vddh 0 divider
 xout iin ibp ibn psrc nsnk elec high 0 lo high lo high high 0 lo high high 0 lo high vmid vddh 0 output_stage
 vvmid vmid 0 {vddh/2}
 velec elec vmid 0

@@ -28,7 +28,7 @@ vc2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vc1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc0 code0 0 {vdd*(code-2*floor(code/2))}
 
-xchan iref vmid elec tbus dac_enable recovery_enable code7 code6 code5 code4 code3 code2 code1 code0
+xchan iref vmid elec tbus dac_enable recovery_enable code7 code6 code5 code4 code3 code2 code1 code0 off off off off off
 + copy track sink_reset source_enable cathodic anodic off off park vdd vddh 0 channel
 vtbus tbus 0 {vddh/2}
 

@@ -16,7 +16,7 @@ rc_an anodic_d anodic 200
 vc_code code 0 {vdd}
 vc_off off 0 0
 
-xchan iref vmid elec tbus dac_enable recovery_enable code code code code code code code code
+xchan iref vmid elec tbus dac_enable recovery_enable code code code code code code code code off off off off off
 + copy track sink_reset source_enable cathodic anodic off off park vdd vddh 0 channel
 vtbus tbus 0 {vddh/2}
 

@@ -15,11 +15,11 @@ vlo lo 0 0
 iiref_electrode vdd iref_electrode 25.5u
 rrefout_electrode vdd iref_electrode 100meg
 crefout_electrode vdd iref_electrode 1p
-xdiv_electrode iref_electrode vddh vddh vddh tail_electrode lo lo lo lo lo lo lo lo lo hi vdd vddh 0 divider
+xdiv_electrode iref_electrode vddh vddh vddh tail_electrode lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi vdd vddh 0 divider
 iiref_open vdd iref_open 25.5u
 rrefout_open vdd iref_open 100meg
 crefout_open vdd iref_open 1p
-xdiv_open iref_open vddh vddh vddh tail_open lo lo lo lo lo lo lo lo lo hi vdd vddh 0 divider
+xdiv_open iref_open vddh vddh vddh tail_open lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi vdd vddh 0 divider
 
 * ELECTRODE LOOP
 * Middlebrook double injection between out and inn. vinject is the series voltage

@@ -33,7 +33,7 @@ rq_sink_reset sink_reset_d sink_reset 500
 rq_low low_d low 500
 vlow low_d 0 0
 
-xchan iref vmid elec tbus low recovery_enable low low low low low low low low
+xchan iref vmid elec tbus low recovery_enable low low low low low low low low low low low low low
 + low low sink_reset low low low low low low vdd vddh 0 channel
 
 .csparam tstop={tstop} ramp={ramp}

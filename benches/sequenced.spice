@@ -1,14 +1,12 @@
 * CHANNEL UNDER SEQUENCER CONTROL
 * The deck sets the amplitude code amp, the code amp_after written in its place
-* at tstep, and the fire time tfire. Duration 69 and gap 14 cycles give the
-* 50/10/50 us pulse at the 1.38 MHz bench clock.
+* at tstep, the fire time tfire, duration, gap, test, polarity and trim. Duration
+* 69 and gap 14 cycles give the 50/10/50 us pulse at the 1.38 MHz bench clock.
 
 * BENCH CLOCK, RESET AND FIRE
 vclk clk 0 pulse(0 {vdd} 0 2n 2n 360.3n 724.6n)
 vrst rst_n 0 pwl(0 0 1u 0 1.002u {vdd})
 vfire fire 0 pwl(0 0 {tfire} 0 {tfire+2n} {vdd} {tfire+1.5u} {vdd} {tfire+1.502u} 0)
-vhi hi 0 {vdd}
-vlo lo 0 0
 va7 amp7 0 pwl(0 {vdd*(floor(amp/128)-2*floor(amp/256))} {tstep} {vdd*(floor(amp/128)-2*floor(amp/256))}
 + {tstep+2n} {vdd*(floor(amp_after/128)-2*floor(amp_after/256))})
 va6 amp6 0 pwl(0 {vdd*(floor(amp/64)-2*floor(amp/128))} {tstep} {vdd*(floor(amp/64)-2*floor(amp/128))}
@@ -26,15 +24,49 @@ va1 amp1 0 pwl(0 {vdd*(floor(amp/2)-2*floor(amp/4))} {tstep} {vdd*(floor(amp/2)-
 va0 amp0 0 pwl(0 {vdd*(floor(amp/1)-2*floor(amp/2))} {tstep} {vdd*(floor(amp/1)-2*floor(amp/2))}
 + {tstep+2n} {vdd*(floor(amp_after/1)-2*floor(amp_after/2))})
 
+* PULSE INPUTS
+* trim[5] is the sign (1 raises the source) and trim[4:0] the magnitude.
+vdur8 dur8 0 {vdd*(floor(duration/256)-2*floor(duration/512))}
+vdur7 dur7 0 {vdd*(floor(duration/128)-2*floor(duration/256))}
+vdur6 dur6 0 {vdd*(floor(duration/64)-2*floor(duration/128))}
+vdur5 dur5 0 {vdd*(floor(duration/32)-2*floor(duration/64))}
+vdur4 dur4 0 {vdd*(floor(duration/16)-2*floor(duration/32))}
+vdur3 dur3 0 {vdd*(floor(duration/8)-2*floor(duration/16))}
+vdur2 dur2 0 {vdd*(floor(duration/4)-2*floor(duration/8))}
+vdur1 dur1 0 {vdd*(floor(duration/2)-2*floor(duration/4))}
+vdur0 dur0 0 {vdd*(floor(duration/1)-2*floor(duration/2))}
+vgap8 gap8 0 {vdd*(floor(gap/256)-2*floor(gap/512))}
+vgap7 gap7 0 {vdd*(floor(gap/128)-2*floor(gap/256))}
+vgap6 gap6 0 {vdd*(floor(gap/64)-2*floor(gap/128))}
+vgap5 gap5 0 {vdd*(floor(gap/32)-2*floor(gap/64))}
+vgap4 gap4 0 {vdd*(floor(gap/16)-2*floor(gap/32))}
+vgap3 gap3 0 {vdd*(floor(gap/8)-2*floor(gap/16))}
+vgap2 gap2 0 {vdd*(floor(gap/4)-2*floor(gap/8))}
+vgap1 gap1 0 {vdd*(floor(gap/2)-2*floor(gap/4))}
+vgap0 gap0 0 {vdd*(floor(gap/1)-2*floor(gap/2))}
+vtest test 0 {vdd*test}
+vpolarity polarity 0 {vdd*polarity}
+vtrim5 trim_in5 0 {vdd*(floor(trim/32)-2*floor(trim/64))}
+vtrim4 trim_in4 0 {vdd*(floor(trim/16)-2*floor(trim/32))}
+vtrim3 trim_in3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
+vtrim2 trim_in2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+vtrim1 trim_in1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim0 trim_in0 0 {vdd*(floor(trim/1)-2*floor(trim/2))}
+
 * SEQUENCER
 * Registers come from Icarus through d_cosim. The input bridge has one threshold,
 * because a band between two makes Icarus see 0, x, 1 as two clock edges.
 .model seq_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n)
 .model seq_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-ain [clk rst_n fire hi lo amp7 amp6 amp5 amp4 amp3 amp2 amp1 amp0] [clk_d rst_d fire_d hi_d lo_d amp7_d amp6_d amp5_d amp4_d amp3_d amp2_d amp1_d amp0_d] seq_in
-aseq [clk_d rst_d fire_d amp7_d amp6_d amp5_d amp4_d amp3_d amp2_d amp1_d amp0_d lo_d lo_d hi_d lo_d lo_d lo_d hi_d lo_d hi_d lo_d lo_d lo_d lo_d lo_d hi_d hi_d hi_d lo_d lo_d lo_d]
-+ [busy_q dac_enable_q recovery_enable_q code7_q code6_q code5_q code4_q code3_q code2_q code1_q code0_q copy_q track_q sink_reset_q source_enable_q cathodic_q anodic_q cathodic_bus_q anodic_bus_q park_q] sequencer
+ain [clk rst_n fire amp7 amp6 amp5 amp4 amp3 amp2 amp1 amp0 dur8 dur7 dur6 dur5 dur4 dur3 dur2 dur1 dur0
++ gap8 gap7 gap6 gap5 gap4 gap3 gap2 gap1 gap0 test polarity trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0]
++ [clk_d rst_d fire_d amp7_d amp6_d amp5_d amp4_d amp3_d amp2_d amp1_d amp0_d dur8_d dur7_d dur6_d dur5_d dur4_d dur3_d dur2_d dur1_d dur0_d
++ gap8_d gap7_d gap6_d gap5_d gap4_d gap3_d gap2_d gap1_d gap0_d test_d polarity_d trim_in5_d trim_in4_d trim_in3_d trim_in2_d trim_in1_d trim_in0_d] seq_in
+aseq [clk_d rst_d fire_d amp7_d amp6_d amp5_d amp4_d amp3_d amp2_d amp1_d amp0_d dur8_d dur7_d dur6_d dur5_d dur4_d dur3_d dur2_d dur1_d dur0_d
++ gap8_d gap7_d gap6_d gap5_d gap4_d gap3_d gap2_d gap1_d gap0_d test_d polarity_d trim_in5_d trim_in4_d trim_in3_d trim_in2_d trim_in1_d trim_in0_d]
++ [busy_q dac_enable_q recovery_enable_q code7_q code6_q code5_q code4_q code3_q code2_q code1_q code0_q copy_q track_q sink_reset_q source_enable_q cathodic_q anodic_q cathodic_bus_q anodic_bus_q park_q
++ trim4_q trim3_q trim2_q trim1_q trim0_q] sequencer
 adac_busy [busy_q] [busy_a] seq_out
 adac_dac_enable [dac_enable_q] [dac_enable_a] seq_out
 adac_recovery_enable [recovery_enable_q] [recovery_enable_a] seq_out
@@ -55,6 +87,11 @@ adac_anodic [anodic_q] [anodic_a] seq_out
 adac_cathodic_bus [cathodic_bus_q] [cathodic_bus_a] seq_out
 adac_anodic_bus [anodic_bus_q] [anodic_bus_a] seq_out
 adac_park [park_q] [park_a] seq_out
+adac_trim4 [trim4_q] [trim4_a] seq_out
+adac_trim3 [trim3_q] [trim3_a] seq_out
+adac_trim2 [trim2_q] [trim2_a] seq_out
+adac_trim1 [trim1_q] [trim1_a] seq_out
+adac_trim0 [trim0_q] [trim0_a] seq_out
 
 * Flip-flop output resistance ahead of the interface buffers.
 rq_dac_enable dac_enable_a dac_enable 500
@@ -76,6 +113,11 @@ rq_anodic anodic_a anodic 500
 rq_cathodic_bus cathodic_bus_a cathodic_bus 500
 rq_anodic_bus anodic_bus_a anodic_bus 500
 rq_park park_a park 500
+rq_trim4 trim4_a trim4 500
+rq_trim3 trim3_a trim3 500
+rq_trim2 trim2_a trim2 500
+rq_trim1 trim1_a trim1 500
+rq_trim0 trim0_a trim0 500
 
 * IDLE START
 * At the operating point every d_cosim output is still 0, which would leave the recovery buffer off
@@ -85,5 +127,6 @@ rq_park park_a park 500
 .csparam tfire={tfire}
 
 xchan iref vmid elec tbus dac_enable recovery_enable code7 code6 code5 code4 code3 code2 code1 code0
++ trim4 trim3 trim2 trim1 trim0
 + copy track sink_reset source_enable cathodic anodic cathodic_bus anodic_bus park vdd vddh 0 channel
 vtbus tbus 0 {vddh/2}

@@ -27,7 +27,8 @@ module sequencer_tb;
       .test_enable(test_enable), .test_polarity(test_polarity), .busy(busy), .dac_enable(dac_enable),
       .recovery_enable(recovery_enable), .code(code), .copy(copy), .track(track),
       .sink_reset(sink_reset), .source_enable(source_enable), .cathodic(cathodic), .anodic(anodic),
-      .cathodic_bus(cathodic_bus), .anodic_bus(anodic_bus), .park(park)
+      .cathodic_bus(cathodic_bus), .anodic_bus(anodic_bus), .park(park),
+      .trim(6'd0), .trim_bits()
   );
 
   always #(PERIOD / 2) clk = !clk;

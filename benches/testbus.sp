@@ -30,7 +30,7 @@ vc2 code2 0 {vdd*c2}
 vc1 code1 0 {vdd*c1}
 vc0 code0 0 {vdd*c0}
 
-xchan iref vmid elec tbus dac_enable recovery_enable code7 code6 code5 code4 code3 code2 code1 code0
+xchan iref vmid elec tbus dac_enable recovery_enable code7 code6 code5 code4 code3 code2 code1 code0 0 0 0 0 0
 + copy track sink_reset source_enable cathodic anodic cathodic_bus anodic_bus park vdd vddh 0 channel
 vtbus tbus 0 {vddh/2}
 

@@ -1,4 +1,5 @@
-.subckt divider iref iout ibp ibn iota code7 code6 code5 code4 code3 code2 code1 code0 dac_enable recovery_enable vdd vddh vss
+.subckt divider iref iout ibp ibn iota code7 code6 code5 code4 code3 code2 code1 code0
++ trim4 trim3 trim2 trim1 trim0 dac_enable recovery_enable vdd vddh vss
 
 * REFERENCE DIODE
 * Every mirror device is the same 8/4 unit. Ten units take IREF, 2.55 uA each.

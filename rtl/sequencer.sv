@@ -11,6 +11,7 @@ module sequencer (
     input  logic [8:0] gap,
     input  logic       test_enable,
     input  logic       test_polarity,
+    input  logic [5:0] trim,
     output logic       busy,
     output logic       dac_enable,
     output logic       recovery_enable,
@@ -23,7 +24,8 @@ module sequencer (
     output logic       anodic,
     output logic       cathodic_bus,
     output logic       anodic_bus,
-    output logic       park
+    output logic       park,
+    output logic [4:0] trim_bits
 );
 
   // STATES
@@ -162,6 +164,7 @@ module sequencer (
       cathodic_bus    <= 1'b0;
       anodic_bus      <= 1'b0;
       park            <= 1'b0;
+      trim_bits       <= 5'd0;
     end else begin
       busy            <= state_next != IDLE;
       dac_enable      <= state_next != IDLE;
@@ -178,6 +181,7 @@ module sequencer (
       // park waits for the second HOLD cycle, because a park that closed while the track switch
       // was still opening would pull the held gate up with the sink node.
       park            <= ((state_next == HOLD) && (remaining_next == 9'd0)) || (state_next == GAP);
+      trim_bits       <= 5'd0;
     end
 
 endmodule

@@ -28,7 +28,7 @@ vlo lo 0 0
 * vdivider reads the divider output. The master drives the forced output through its anodic
 * switch, and park holds the sink node at VMID so that no node of the stage floats.
 vvddh_controls high 0 {vddh}
-xdiv iref iin_divider ibp ibn iota bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 hi lo vdd vddh 0 divider
+xdiv iref iin_divider ibp ibn iota bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 lo lo lo lo lo hi lo vdd vddh 0 divider
 vdivider iin_divider iin 0
 xout iin ibp ibn psrc nsnk elec high 0 lo high lo high high 0 lo high high 0 high 0 vmid vddh 0 output_stage
 vvmid vmid 0 {vddh/2}

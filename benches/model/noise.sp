@@ -22,7 +22,7 @@ vc_park park 0 {vdd*parking}
 @CODE_SOURCES@
 vc_off off 0 0
 
-xchan iref vmid elec tbus dac_enable recovery_enable code7 code6 code5 code4 code3 code2 code1 code0
+xchan iref vmid elec tbus dac_enable recovery_enable code7 code6 code5 code4 code3 code2 code1 code0 off off off off off
 + copy track sink_reset source_enable cathodic anodic off off park vdd vddh 0 channel
 vtbus tbus 0 {vddh/2}
 

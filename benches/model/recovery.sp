@@ -8,7 +8,7 @@ recovery current against electrode voltage, channel in idle
 * IDLE CONTROLS
 vc_hi hi 0 {vdd}
 vc_lo lo 0 0
-xchan iref vmid elec tbus lo hi lo lo lo lo lo lo lo lo
+xchan iref vmid elec tbus lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo
 + lo lo hi lo lo lo lo lo lo vdd vddh 0 channel
 vtbus tbus 0 {vddh/2}
 
