@@ -97,6 +97,11 @@ def pulse_figures(time, columns, vdd):
     current = columns["i(vsense)"]
     cathodic = high_spans(time, columns["v(cathodic)"], vdd / 2)
     anodic = high_spans(time, columns["v(anodic)"], vdd / 2)
+    # A code-0 pulse closes neither electrode switch, so only the charge of the whole run is read.
+    whole_run = trapezoid(current, time)
+    charge = {"elec_charge_pc": [abs(whole_run) * 1e12], "elec_charge_signed_pc": [whole_run * 1e12]}
+    if not cathodic and not anodic:
+        return charge
     if len(cathodic) != 1 or len(anodic) != 1:
         raise ValueError(f"expected one phase of each sign, got {len(cathodic)} and {len(anodic)}")
     if anodic[0][0] <= cathodic[0][1]:
@@ -125,6 +130,7 @@ def pulse_figures(time, columns, vdd):
         "cathodic_edge_pc": [abs(cat_edge) * 1e12],
         "anodic_edge_pc": [abs(an_edge) * 1e12],
         "edge_signed_pc": [cat_edge * 1e12, an_edge * 1e12],
+        **charge,
     }
 
 

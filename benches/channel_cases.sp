@@ -10,8 +10,9 @@ a pulse fired from a long idle at a chosen code, with a code written during GAP
 * idle level, where the input diode is slowest at low codes. amp_after is
 * written at 70 us, inside GAP, and the registered copy must ignore it.
 .param amp=5 amp_after=5 tstep=70u tfire=3u
-.param duration=69 gap=14 test=0 polarity=0 trim=0
+.param duration=69 gap=14 test=0 polarity=0 trim=0 tstop=130u
 .include benches/sequenced.spice
+.csparam tstop={tstop}
 
 .control
 set num_threads=1
@@ -20,7 +21,7 @@ set wr_vecnames
 save i(vsense) i(vvdd) i(vvddh) v(cathodic) v(anodic) v(elec) v(vmid)
 * A 50 ns step ceiling, because the 5 ns default held every step to 5 ns over the flat phases.
 * Edges still get short steps from the truncation error and the digital breakpoints.
-tran 5n 130u 0 50n
+tran 5n $&tstop 0 50n
 
 * ELECTRODE AT FIRE
 meas tran elec_fire find v(elec) at=$&tfire

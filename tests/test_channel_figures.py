@@ -104,3 +104,28 @@ def test_edge_charge_sees_a_dump_at_each_edge():
     assert figures["anodic_edge_pc"][0] == pytest.approx(3.0, rel=0.1)
     assert figures["cathodic_edge_pc"][0] == pytest.approx(1.0, rel=0.15)
     assert figures["edge_signed_pc"][0] < 0 < figures["edge_signed_pc"][1]
+
+
+def test_code_zero_run_gives_only_its_charge():
+    time = np.linspace(0, 130e-6, 13001)
+    leak = np.where((time > 20e-6) & (time < 70e-6), -0.14e-6, 0.0)
+    columns = {"i(vsense)": leak, "i(vvdd)": np.zeros_like(time), "i(vvddh)": np.zeros_like(time),
+               "v(cathodic)": np.zeros_like(time), "v(anodic)": np.zeros_like(time)}
+    figures = channel.pulse_figures(time, columns, VDD)
+    assert set(figures) == {"elec_charge_pc", "elec_charge_signed_pc"}
+    assert figures["elec_charge_pc"][0] == pytest.approx(7.0, rel=1e-2)
+    assert figures["elec_charge_signed_pc"][0] == pytest.approx(-7.0, rel=1e-2)
+
+
+def test_whole_run_charge_of_a_pulse_is_its_net_charge():
+    time, columns = pulse(cathodic=254e-6, anodic=249e-6)
+    figures = channel.pulse_figures(time, columns, VDD)
+    assert figures["elec_charge_signed_pc"][0] == pytest.approx(-250, rel=2e-2)
+    assert figures["elec_charge_pc"][0] == pytest.approx(250, rel=2e-2)
+
+
+def test_one_phase_alone_fails():
+    time, columns = pulse()
+    columns["v(anodic)"] = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        channel.pulse_figures(time, columns, VDD)
