@@ -12,10 +12,12 @@ module sequencer_reset_tb;
   logic [8:0] gap = 9'd1;
   logic       test_enable = 1'b0;
   logic       test_polarity = 1'b0;
+  logic [5:0] trim = 6'd21;                       // sink side, so trim_bits moves in WAKE
 
   wire        busy, dac_enable, recovery_enable, copy, track, sink_reset, source_enable;
   wire        cathodic, anodic, cathodic_bus, anodic_bus, park;
   wire  [7:0] code;
+  wire  [4:0] trim_bits;
 
   sequencer dut (
       .clk(clk), .rst_n(rst_n), .fire(fire), .amplitude(amplitude), .duration(duration), .gap(gap),
@@ -23,20 +25,21 @@ module sequencer_reset_tb;
       .recovery_enable(recovery_enable), .code(code), .copy(copy), .track(track),
       .sink_reset(sink_reset), .source_enable(source_enable), .cathodic(cathodic), .anodic(anodic),
       .cathodic_bus(cathodic_bus), .anodic_bus(anodic_bus), .park(park),
-      .trim(6'd0), .trim_bits()
+      .trim(trim), .trim_bits(trim_bits)
   );
 
   always #(PERIOD / 2) clk = !clk;
 
   // UNKNOWN OUTPUTS
   // An output counts once, however many checks find it unknown.
-  bit [12:0] unknown = '0;
+  bit [13:0] unknown = '0;
 
   task automatic check(string when);
-    logic [19:0] outputs;
+    logic [24:0] outputs;
     outputs = {busy, dac_enable, recovery_enable, code, copy, track, sink_reset, source_enable, cathodic,
-               anodic, cathodic_bus, anodic_bus, park};
+               anodic, cathodic_bus, anodic_bus, park, trim_bits};
     if ($isunknown(outputs)) $display("unknown output %s: %b", when, outputs);
+    unknown[13] |= $isunknown(trim_bits);
     unknown[12] |= $isunknown(park);
     unknown[11] |= $isunknown(busy);
     unknown[10] |= $isunknown(dac_enable);

@@ -17,10 +17,12 @@ module sequencer_tb;
   logic [8:0] gap;
   logic       test_enable;
   logic       test_polarity;
+  logic [5:0] trim;
 
   wire        busy, dac_enable, recovery_enable, copy, track, sink_reset, source_enable;
   wire        cathodic, anodic, cathodic_bus, anodic_bus, park;
   wire  [7:0] code;
+  wire  [4:0] trim_bits;
 
   sequencer dut (
       .clk(clk), .rst_n(rst_n), .fire(fire), .amplitude(amplitude), .duration(duration), .gap(gap),
@@ -28,7 +30,7 @@ module sequencer_tb;
       .recovery_enable(recovery_enable), .code(code), .copy(copy), .track(track),
       .sink_reset(sink_reset), .source_enable(source_enable), .cathodic(cathodic), .anodic(anodic),
       .cathodic_bus(cathodic_bus), .anodic_bus(anodic_bus), .park(park),
-      .trim(6'd0), .trim_bits()
+      .trim(trim), .trim_bits(trim_bits)
   );
 
   always #(PERIOD / 2) clk = !clk;
@@ -45,10 +47,16 @@ module sequencer_tb;
   bit       model_test;
   bit       model_polarity;
   bit [7:0] model_code;
+  bit [5:0] model_trim;
   bit       model_fire_seen;
 
+  // Gap 0 runs as one GAP cycle.
+  function automatic int interphase();
+    return (model_gap == 0) ? 1 : model_gap;
+  endfunction
+
   function automatic int pulse_cycles();
-    return 8 + 4 + 2 + 2 * model_duration + model_gap;
+    return 8 + 4 + 2 + 2 * model_duration + interphase();
   endfunction
 
   function automatic phase_t model_phase();
@@ -58,7 +66,7 @@ module sequencer_tb;
     edge_hold     = edge_copy + 4;
     edge_cathodic = edge_hold + 2;
     edge_gap      = edge_cathodic + model_duration;
-    edge_anodic   = edge_gap + model_gap;
+    edge_anodic   = edge_gap + interphase();
     if (model_cycle < edge_copy) return P_WAKE;
     if (model_cycle < edge_hold) return P_COPY;
     if (model_cycle < edge_cathodic) return P_HOLD;
@@ -69,25 +77,43 @@ module sequencer_tb;
 
   // COVERAGE
   // Ignored rising fire edges (busy, or duration 0 in IDLE), live input changes and resets, each by
-  // the phase they fell in.
-  localparam int INPUTS = 5;
+  // the phase they fell in, and the cycles checked with a nonzero trim of each sign.
+  localparam int INPUTS = 6;
   int         pulses = 0;
   int         fire_ignored[7];
   int         input_changed[INPUTS][7];
   int         resets[7];
+  int         trim_checked[2][7];
   bit         in_reset = 1'b0;
-  logic [27:0] inputs_seen;
+  logic [33:0] inputs_seen;
+
+  // Accepted pulses of the edge cases: gap 0, code 0, duration 511, gap 511, and trims 0, 31,
+  // 32 and 63.
+  localparam int CASES = 8;
+  int         edge_cases[CASES];
 
   task automatic tally(phase_t phase);
-    logic [27:0] inputs_now;
-    inputs_now = {amplitude, duration, gap, test_enable, test_polarity};
+    logic [33:0] inputs_now;
+    inputs_now = {amplitude, duration, gap, test_enable, test_polarity, trim};
     if ((model_busy || duration === 9'd0) && fire === 1'b1 && !model_fire_seen) fire_ignored[phase]++;
-    if (inputs_now[27:20] !== inputs_seen[27:20]) input_changed[0][phase]++;
-    if (inputs_now[19:11] !== inputs_seen[19:11]) input_changed[1][phase]++;
-    if (inputs_now[10:2] !== inputs_seen[10:2]) input_changed[2][phase]++;
-    if (inputs_now[1] !== inputs_seen[1]) input_changed[3][phase]++;
-    if (inputs_now[0] !== inputs_seen[0]) input_changed[4][phase]++;
+    if (inputs_now[33:26] !== inputs_seen[33:26]) input_changed[0][phase]++;
+    if (inputs_now[25:17] !== inputs_seen[25:17]) input_changed[1][phase]++;
+    if (inputs_now[16:8] !== inputs_seen[16:8]) input_changed[2][phase]++;
+    if (inputs_now[7] !== inputs_seen[7]) input_changed[3][phase]++;
+    if (inputs_now[6] !== inputs_seen[6]) input_changed[4][phase]++;
+    if (inputs_now[5:0] !== inputs_seen[5:0]) input_changed[5][phase]++;
     inputs_seen = inputs_now;
+  endtask
+
+  task automatic tally_pulse();
+    edge_cases[0] += (model_gap == 0);
+    edge_cases[1] += (model_code == 8'd0);
+    edge_cases[2] += (model_duration == 511);
+    edge_cases[3] += (model_gap == 511);
+    edge_cases[4] += (model_trim == 6'd0);
+    edge_cases[5] += (model_trim == 6'd31);
+    edge_cases[6] += (model_trim == 6'd32);
+    edge_cases[7] += (model_trim == 6'd63);
   endtask
 
   always @(posedge clk or negedge rst_n)
@@ -101,6 +127,7 @@ module sequencer_tb;
       model_test      = 1'b0;
       model_polarity  = 1'b0;
       model_code      = 8'd0;
+      model_trim      = 6'd0;
       model_fire_seen = 1'b1;
     end else begin
       in_reset = 1'b0;
@@ -117,6 +144,8 @@ module sequencer_tb;
         model_test     = test_enable;
         model_polarity = test_polarity;
         model_code     = amplitude;
+        model_trim     = trim;
+        tally_pulse();
       end
       model_fire_seen = (fire === 1'b1);
     end
@@ -140,6 +169,16 @@ module sequencer_tb;
   int failures = 0;
   int checks = 0;
 
+  // Trim magnitude expected on trim_bits. The source trim covers CATHODIC to ANODIC, the sink trim
+  // WAKE to HOLD.
+  function automatic bit [4:0] trim_expected(phase_t phase);
+    bit source_window, sink_window;
+    source_window = (phase == P_CATHODIC) || (phase == P_GAP) || (phase == P_ANODIC);
+    sink_window   = (phase == P_WAKE) || (phase == P_COPY) || (phase == P_HOLD);
+    if (model_trim[5] ? source_window : sink_window) return model_trim[4:0];
+    return 5'd0;
+  endfunction
+
   task automatic compare(string name, logic [7:0] actual, logic [7:0] expected);
     checks = checks + 1;
     if (actual !== expected) begin
@@ -157,13 +196,17 @@ module sequencer_tb;
     phase_t   phase;
     bit [6:0] controls;
     bit       cathodic_electrode, cathodic_test_bus, anodic_electrode, anodic_test_bus;
+    bit       driven;
 
     phase    = model_phase();
     controls = phase_controls(phase);
-    cathodic_electrode = (phase == P_CATHODIC) && !model_test;
-    cathodic_test_bus  = (phase == P_CATHODIC) && model_test && !model_polarity;
-    anodic_electrode   = (phase == P_ANODIC) && !model_test;
-    anodic_test_bus    = (phase == P_ANODIC) && model_test && model_polarity;
+    // A code-0 pulse closes no electrode or bus switch.
+    driven   = model_code != 8'd0;
+    cathodic_electrode = (phase == P_CATHODIC) && driven && !model_test;
+    cathodic_test_bus  = (phase == P_CATHODIC) && driven && model_test && !model_polarity;
+    anodic_electrode   = (phase == P_ANODIC) && driven && !model_test;
+    anodic_test_bus    = (phase == P_ANODIC) && driven && model_test && model_polarity;
+    if (model_trim[4:0] != 5'd0) trim_checked[model_trim[5]][phase]++;
 
     compare("busy", busy, controls[6]);
     compare("dac_enable", dac_enable, controls[5]);
@@ -178,6 +221,7 @@ module sequencer_tb;
     compare("anodic_bus", anodic_bus, anodic_test_bus);
     compare("park", park, (phase == P_GAP) || (phase == P_HOLD && model_cycle == 8 + 4 + 1));
     compare("code", code, model_code);
+    compare("trim_bits", trim_bits, trim_expected(phase));
   endtask
 
   initial begin
@@ -202,12 +246,14 @@ module sequencer_tb;
   endtask
 
   task automatic setup(input logic [7:0] amplitude_value, input logic [8:0] duration_value,
-                       input logic [8:0] gap_value, input logic test_value, input logic polarity_value);
+                       input logic [8:0] gap_value, input logic test_value, input logic polarity_value,
+                       input logic [5:0] trim_value = 6'd0);
     amplitude     = amplitude_value;
     duration      = duration_value;
     gap           = gap_value;
     test_enable   = test_value;
     test_polarity = polarity_value;
+    trim          = trim_value;
   endtask
 
   task automatic strobe();
@@ -244,8 +290,9 @@ module sequencer_tb;
   endtask
 
   task automatic pulse(input logic [7:0] amplitude_value, input logic [8:0] duration_value,
-                       input logic [8:0] gap_value, input logic test_value, input logic polarity_value);
-    setup(amplitude_value, duration_value, gap_value, test_value, polarity_value);
+                       input logic [8:0] gap_value, input logic test_value, input logic polarity_value,
+                       input logic [5:0] trim_value = 6'd0);
+    setup(amplitude_value, duration_value, gap_value, test_value, polarity_value, trim_value);
     strobe();
     wait_idle();
   endtask
@@ -263,10 +310,11 @@ module sequencer_tb;
   endtask
 
   // Each registered input in turn gets a new live value in the given phase of a pulse. In IDLE the
-  // change comes after the pulse, and code must keep the amplitude of the pulse.
-  task automatic change_input(int which, phase_t phase);
-    setup(8'd200, 9'd3, 9'd2, 1'b0, 1'b0);
-    if (which >= 3) test_enable = 1'b1;
+  // change comes after the pulse, and code must keep the amplitude of the pulse. The trim flips
+  // every bit, so both its sign and its magnitude change.
+  task automatic change_input(int which, phase_t phase, input logic [5:0] trim_value = 6'd45);
+    setup(8'd200, 9'd3, 9'd2, 1'b0, 1'b0, trim_value);
+    if (which == 3 || which == 4) test_enable = 1'b1;
     strobe();
     if (phase == P_IDLE) wait_idle();
     else wait_phase(phase);
@@ -276,6 +324,7 @@ module sequencer_tb;
       2: gap = 9'd6;
       3: test_enable = 1'b0;
       4: test_polarity = 1'b1;
+      5: trim = trim ^ 6'b111111;
       default: ;
     endcase
     cycles(1);
@@ -285,7 +334,9 @@ module sequencer_tb;
   // A directed case that stops reaching its phase is a coverage hole, and each hole counts as a
   // failed check.
   task automatic report_coverage();
-    string names[INPUTS] = '{"amplitude", "duration", "gap", "test_enable", "test_polarity"};
+    string names[INPUTS] = '{"amplitude", "duration", "gap", "test_enable", "test_polarity", "trim"};
+    string case_names[CASES] = '{"gap 0", "code 0", "duration 511", "gap 511", "trim 0", "trim 31",
+                                 "trim 32", "trim 63"};
     string line;
     $display("coverage by phase      IDLE WAKE COPY HOLD CATH  GAP  ANOD");
     line = "fire ignored       ";
@@ -308,15 +359,31 @@ module sequencer_tb;
       if (resets[phase] == 0) failures++;
     end
     $display("%s", line);
+    for (int sign = 0; sign < 2; sign++) begin
+      line = $sformatf("trim sign %0d checked", sign);
+      for (int phase = P_IDLE; phase <= P_ANODIC; phase++) begin
+        line = {line, $sformatf(" %4d", trim_checked[sign][phase])};
+        if (trim_checked[sign][phase] == 0) failures++;
+      end
+      $display("%s", line);
+    end
+    line = "pulses of";
+    for (int which = 0; which < CASES; which++) begin
+      line = {line, $sformatf(" %s: %0d,", case_names[which], edge_cases[which])};
+      if (edge_cases[which] == 0) failures++;
+    end
+    $display("%s", line.substr(0, line.len() - 2));
   endtask
 
   // CASES
   int values[3] = '{1, 2, 511};
+  logic [5:0] trims[8] = '{6'd0, 6'd31, 6'd32, 6'd63, 6'd1, 6'd33, 6'd21, 6'd53};
 
   initial begin
     rst_n = 1'b0;
     fire  = 1'b0;
     setup(8'd0, 9'd0, 9'd0, 1'b0, 1'b0);
+    trim = 6'd0;
     cycles(3);
     rst_n = 1'b1;
     cycles(3);
@@ -336,6 +403,21 @@ module sequencer_tb;
     pulse(8'd99, 9'd0, 9'd14, 1'b0, 1'b0);
     pulse(8'd99, 9'd0, 9'd0, 1'b1, 1'b1);
     pulse(8'd42, 9'd4, 9'd3, 1'b0, 1'b0);
+
+    // trim of either sign, magnitudes 0, 1, 21 and 31, also with gap 0 and in test mode
+    foreach (trims[t]) begin
+      pulse(8'd128, 9'd5, 9'd3, 1'b0, 1'b0, trims[t]);
+      pulse(8'd128, 9'd1, 9'd0, 1'b0, 1'b0, trims[t]);
+    end
+    pulse(8'd255, 9'd69, 9'd14, 1'b1, 1'b0, 6'd63);
+    pulse(8'd255, 9'd69, 9'd14, 1'b1, 1'b1, 6'd31);
+
+    // code 0 keeps the electrode and bus switches open
+    pulse(8'd0, 9'd69, 9'd14, 1'b0, 1'b0);
+    pulse(8'd0, 9'd5, 9'd0, 1'b1, 1'b0, 6'd40);
+    pulse(8'd0, 9'd5, 9'd2, 1'b1, 1'b1, 6'd8);
+    pulse(8'd0, 9'd511, 9'd511, 1'b0, 1'b0, 6'd63);
+    pulse(8'd1, 9'd3, 9'd0, 1'b0, 1'b0);
 
     // test modes, and test_polarity alone
     pulse(8'd255, 9'd69, 9'd14, 1'b1, 1'b0);
@@ -388,8 +470,9 @@ module sequencer_tb;
     end
 
     // each registered input changed in every state
-    for (int which = 0; which < 5; which++)
+    for (int which = 0; which < INPUTS; which++)
       for (int phase = P_IDLE; phase <= P_ANODIC; phase++) change_input(which, phase_t'(phase));
+    for (int phase = P_IDLE; phase <= P_ANODIC; phase++) change_input(5, phase_t'(phase), 6'd18);
 
     // amplitude stepped from 255 to 128 in the gap of the full pulse
     setup(8'd255, 9'd69, 9'd14, 1'b0, 1'b0);
@@ -401,10 +484,10 @@ module sequencer_tb;
 
     // every input redrawn every cycle of a pulse
     for (int round = 0; round < 4; round++) begin
-      setup(draw(256), 1 + draw(6), draw(4), draw(2), draw(2));
+      setup(draw(256), 1 + draw(6), draw(4), draw(2), draw(2), draw(64));
       strobe();
       while (model_busy) begin
-        setup(draw(256), draw(512), draw(512), draw(2), draw(2));
+        setup(draw(256), draw(512), draw(512), draw(2), draw(2), draw(64));
         cycles(1);
       end
       wait_idle();
@@ -436,11 +519,12 @@ module sequencer_tb;
     // random traffic with occasional resets
     for (int cycle = 0; cycle < RANDOM_CYCLES; cycle++) begin
       if (draw(5) == 0) fire = !fire;
-      if (draw(3) == 0) amplitude = draw(256);
+      if (draw(3) == 0) amplitude = (draw(8) == 0) ? 8'd0 : draw(256);
       if (draw(3) == 0) duration = (draw(8) == 0) ? draw(512) : draw(7);
       if (draw(3) == 0) gap = (draw(8) == 0) ? draw(512) : draw(4);
       if (draw(6) == 0) test_enable = draw(2);
       if (draw(6) == 0) test_polarity = draw(2);
+      if (draw(4) == 0) trim = (draw(4) == 0) ? {draw(2), 5'd0} : draw(64);
       if (draw(2000) == 0) reset_pulse(1 + draw(3));
       else cycles(1);
     end

@@ -52,9 +52,16 @@ module sequencer (
   logic [8:0] gap_held;
   logic       test_held;
   logic       polarity_held;
+  logic [5:0] trim_held;
+  logic [5:0] trim_next;
+  logic       trim_source;
+  logic       trim_sink;
   logic       accept;
 
   assign accept = (state == IDLE) && fire && !fire_last && (duration != 9'd0);
+
+  // The trim for WAKE is decoded at the accepting edge, before trim_held has taken the new value.
+  assign trim_next = accept ? trim : trim_held;
 
   // NEXT STATE
   always_comb begin
@@ -88,13 +95,8 @@ module sequencer (
 
       CATHODIC:
         if (remaining == 9'd0) begin
-          if (gap_held != 9'd0) begin
-            state_next     = GAP;
-            remaining_next = gap_held - 9'd1;
-          end else begin
-            state_next     = ANODIC;
-            remaining_next = duration_held - 9'd1;
-          end
+          state_next     = GAP;
+          remaining_next = gap_held - 9'd1;
         end
 
       GAP:
@@ -140,13 +142,23 @@ module sequencer (
       gap_held      <= 9'd0;
       test_held     <= 1'b0;
       polarity_held <= 1'b0;
+      trim_held     <= 6'd0;
     end else if (accept) begin
       code          <= amplitude;
       duration_held <= duration;
-      gap_held      <= gap;
+      // Gap 0 is held as 1, because park must hold the sink and source nodes at VMID for at least
+      // one cycle before the anodic edge.
+      gap_held      <= {gap[8:1], gap[0] | (gap[8:1] == 8'd0)};
       test_held     <= test_enable;
       polarity_held <= test_polarity;
+      trim_held     <= trim;
     end
+
+  // TRIM WINDOWS
+  // trim[5] = 1 raises the source from CATHODIC to the end of ANODIC, trim[5] = 0 raises the sink
+  // that the copier holds, from WAKE to the end of HOLD.
+  assign trim_source = (state_next == CATHODIC) || (state_next == GAP) || (state_next == ANODIC);
+  assign trim_sink   = (state_next == WAKE) || (state_next == COPY) || (state_next == HOLD);
 
   // OUTPUT REGISTERS
   // Every output is decoded from the next state and registered, so the analog top sees no decode glitch.
@@ -174,14 +186,16 @@ module sequencer (
       sink_reset      <= (state_next == IDLE) || (state_next == WAKE) || (state_next == ANODIC);
       source_enable   <= (state_next == COPY) || (state_next == HOLD) || (state_next == GAP)
                          || (state_next == ANODIC);
-      cathodic        <= (state_next == CATHODIC) && !test_held;
-      anodic          <= (state_next == ANODIC) && !test_held;
-      cathodic_bus    <= (state_next == CATHODIC) && test_held && !polarity_held;
-      anodic_bus      <= (state_next == ANODIC) && test_held && polarity_held;
+      // A code-0 pulse runs its whole timing with the electrode and bus switches open, because the
+      // copier gate held with no master current would still sink about 0.14 uA.
+      cathodic        <= (state_next == CATHODIC) && (code != 8'd0) && !test_held;
+      anodic          <= (state_next == ANODIC) && (code != 8'd0) && !test_held;
+      cathodic_bus    <= (state_next == CATHODIC) && (code != 8'd0) && test_held && !polarity_held;
+      anodic_bus      <= (state_next == ANODIC) && (code != 8'd0) && test_held && polarity_held;
       // park waits for the second HOLD cycle, because a park that closed while the track switch
       // was still opening would pull the held gate up with the sink node.
       park            <= ((state_next == HOLD) && (remaining_next == 9'd0)) || (state_next == GAP);
-      trim_bits       <= 5'd0;
+      trim_bits       <= (trim_next[5] ? trim_source : trim_sink) ? trim_next[4:0] : 5'd0;
     end
 
 endmodule
