@@ -187,11 +187,19 @@ module sequencer (
       source_enable   <= (state_next == COPY) || (state_next == HOLD) || (state_next == GAP)
                          || (state_next == ANODIC);
       // A code-0 pulse runs its whole timing with the electrode and bus switches open, because the
-      // copier gate held with no master current would still sink about 0.14 uA.
-      cathodic        <= (state_next == CATHODIC) && (code != 8'd0) && !test_held;
-      anodic          <= (state_next == ANODIC) && (code != 8'd0) && !test_held;
-      cathodic_bus    <= (state_next == CATHODIC) && (code != 8'd0) && test_held && !polarity_held;
-      anodic_bus      <= (state_next == ANODIC) && (code != 8'd0) && test_held && polarity_held;
+      // copier gate held with no master current would still sink about 0.14 uA. The decode for a
+      // nonzero code comes last, where doc/make_datasheet.py reads it.
+      if (code == 8'd0) begin
+        cathodic      <= 1'b0;
+        anodic        <= 1'b0;
+        cathodic_bus  <= 1'b0;
+        anodic_bus    <= 1'b0;
+      end else begin
+        cathodic      <= (state_next == CATHODIC) && !test_held;
+        anodic        <= (state_next == ANODIC) && !test_held;
+        cathodic_bus  <= (state_next == CATHODIC) && test_held && !polarity_held;
+        anodic_bus    <= (state_next == ANODIC) && test_held && polarity_held;
+      end
       // park waits for the second HOLD cycle, because a park that closed while the track switch
       // was still opening would pull the held gate up with the sink node.
       park            <= ((state_next == HOLD) && (remaining_next == 9'd0)) || (state_next == GAP);
