@@ -1,5 +1,5 @@
 .subckt channel iref vmid elec tbus dac_enable recovery_enable code7 code6 code5 code4 code3 code2 code1 code0
-+ trim4 trim3 trim2 trim1 trim0
++ trim_bits4 trim_bits3 trim_bits2 trim_bits1 trim_bits0
 + copy track sink_reset source_enable cathodic anodic cathodic_bus anodic_bus park vdd vddh vss
 
 * INTERFACE BUFFERS
@@ -13,11 +13,11 @@ xb_code3 code3 vss vss vdd vdd code3_buf sky130_fd_sc_hd__buf_2
 xb_code2 code2 vss vss vdd vdd code2_buf sky130_fd_sc_hd__buf_2
 xb_code1 code1 vss vss vdd vdd code1_buf sky130_fd_sc_hd__buf_2
 xb_code0 code0 vss vss vdd vdd code0_buf sky130_fd_sc_hd__buf_2
-xb_trim4 trim4 vss vss vdd vdd trim4_buf sky130_fd_sc_hd__buf_2
-xb_trim3 trim3 vss vss vdd vdd trim3_buf sky130_fd_sc_hd__buf_2
-xb_trim2 trim2 vss vss vdd vdd trim2_buf sky130_fd_sc_hd__buf_2
-xb_trim1 trim1 vss vss vdd vdd trim1_buf sky130_fd_sc_hd__buf_2
-xb_trim0 trim0 vss vss vdd vdd trim0_buf sky130_fd_sc_hd__buf_2
+xb_trim4 trim_bits4 vss vss vdd vdd trim_bits4_buf sky130_fd_sc_hd__buf_2
+xb_trim3 trim_bits3 vss vss vdd vdd trim_bits3_buf sky130_fd_sc_hd__buf_2
+xb_trim2 trim_bits2 vss vss vdd vdd trim_bits2_buf sky130_fd_sc_hd__buf_2
+xb_trim1 trim_bits1 vss vss vdd vdd trim_bits1_buf sky130_fd_sc_hd__buf_2
+xb_trim0 trim_bits0 vss vss vdd vdd trim_bits0_buf sky130_fd_sc_hd__buf_2
 xb_copy copy vss vss vdd vdd copy_buf sky130_fd_sc_hd__buf_2
 xb_track track vss vss vdd vdd track_buf sky130_fd_sc_hd__buf_2
 * sink_reset is inverted here and its shifter's outputs are swapped, so the VDD-absent hold
@@ -43,7 +43,7 @@ xls_park park_buf park_h park_hb vdd vddh vss level_shifter
 
 * DIVIDER
 xdiv iref iin ibp ibn ota_tail code7_buf code6_buf code5_buf code4_buf code3_buf code2_buf code1_buf code0_buf
-+ trim4_buf trim3_buf trim2_buf trim1_buf trim0_buf dac_enable_buf recovery_enable_buf vdd vddh vss divider
++ trim_bits4_buf trim_bits3_buf trim_bits2_buf trim_bits1_buf trim_bits0_buf dac_enable_buf recovery_enable_buf vdd vddh vss divider
 
 * OUTPUT STAGE
 xout iin ibp ibn psrc nsnk elec source_enable_h source_enable_hb copy_h copy_hb track_h track_hb
@@ -68,11 +68,11 @@ cw_code3 code3_buf vss 10f
 cw_code2 code2_buf vss 10f
 cw_code1 code1_buf vss 10f
 cw_code0 code0_buf vss 10f
-cw_trim4 trim4_buf vss 10f
-cw_trim3 trim3_buf vss 10f
-cw_trim2 trim2_buf vss 10f
-cw_trim1 trim1_buf vss 10f
-cw_trim0 trim0_buf vss 10f
+cw_trim4 trim_bits4_buf vss 10f
+cw_trim3 trim_bits3_buf vss 10f
+cw_trim2 trim_bits2_buf vss 10f
+cw_trim1 trim_bits1_buf vss 10f
+cw_trim0 trim_bits0_buf vss 10f
 cw_copy copy_buf vss 10f
 cw_track track_buf vss 10f
 cw_sink_reset sink_reset_b_buf vss 10f

@@ -54,12 +54,17 @@ with end dummies, the OTA pair and mirror are A B B A rows, and the held gate is
 | clk, rst_n | input | VDD | 1.38 MHz clock, asynchronous reset (active low), held low while the supplies come up |
 | fire | input | VDD | Starts one pulse, ignored while busy |
 | amplitude[7:0] | input | VDD | Code, LSB 0.996 uA at the electrode |
-| duration[8:0], gap[8:0] | input | VDD | Phase and interphase lengths in clock cycles (69 and 14 for the 50/10/50 us pulse) |
+| duration[8:0], gap[8:0] | input | VDD | Phase and interphase lengths in clock cycles (69 and 14 for the 50/10/50 us pulse). Gap 0 runs exactly as gap 1, so park always holds the output nodes at VMID for one cycle before the anodic edge. Duration 0 is ignored. |
 | test_enable, test_polarity | input | VDD | Route the selected polarity to TBUS |
+| trim[5:0] | input | VDD | Polarity trim, sign and magnitude. trim[5] = 1 raises the source, trim[5] = 0 the sink, by trim[4:0] steps of about 0.02% of the phase current. 0 leaves the channel untrimmed. |
 | busy | output | VDD | Pulse in progress |
 
 The sequence is IDLE, WAKE (8 cycles), COPY (4), HOLD (2), CATHODIC, GAP and ANODIC. The copy switch is closed in
-COPY, HOLD and GAP, and park in the second HOLD cycle and in GAP.
+COPY, HOLD and GAP, and park in the second HOLD cycle and in GAP. The sequencer registers amplitude, duration,
+gap, the test inputs and trim when fire is accepted. A pulse of amplitude 0 runs its whole timing, but the
+electrode and test-bus switches stay open, so ELEC is not driven. The trim DAC carries the registered magnitude
+from the first CATHODIC cycle to the end of ANODIC when trim[5] = 1, and from WAKE to the end of HOLD when
+trim[5] = 0, so the copier holds the raised sink.
 
 ## Results
 
@@ -104,13 +109,8 @@ on the extracted core at the same corner.
 | Sequencer routing, DRC and antenna violations | routed | 0 | 0 | | | | |
 | Sequencer setup / hold slack, slow and fast Liberty with a 5% derate | routed | at least 0 | 573.8 / 0.282 | | | fast, 0.282 | ns |
 
-The three planted circuit and logic faults of signoff/nonelle.toml are caught at every corner (the OTA tail at
-1:10, the gap counter loaded from duration, the track switch taken from the copier's own drain), and the layout
-fault of signoff/output_stage.toml (one master unit on the wrong gate) is caught by LVS. Both drawn blocks are DRC
-clean in Magic's full rules and the kit's KLayout deck and match their schematics in netgen.
-
 The faults of signoff/nonelle.toml are caught at every corner: the OTA tail at 1:10 (recovery), the gap counter
-loaded from duration (sequencer bench), and the track switch taken from the copier's own drain, which fails the net
+loaded from duration and the trim driven in the states of the other sign (both by the sequencer bench), and the track switch taken from the copier's own drain, which fails the net
 charge and, through the model, the drift (the sink copies almost nothing, so the electrode leaves the compliance
 range within about 20 pulses). The layout fault of signoff/output_stage.toml (one master unit on the wrong gate) is
 caught by LVS. Both drawn blocks are DRC clean in Magic's full rules and the kit's KLayout deck and match their
