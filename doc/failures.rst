@@ -223,3 +223,38 @@ Drift read as a figure without its prefix
 One ss_cold run of the model bench printed drift_mv = 1.54, and signoff judged it "not measured", guessing that a
 value that far under the 50 mV limit lacked its unit's prefix. A few mV is the expected drift, so the model bench
 lists drift_mv in as_printed, and every later run, the CI run included, judged it.
+
+Gap 0 skipped the park cycle
+----------------------------
+
+The sequencer accepted gap 0 and went from CATHODIC straight to ANODIC, so park never held nsnk and psrc at VMID
+before the anodic edge. A code-5 pulse of 14 cycles a phase with gap 0, fired from a long idle, carried +2.64 pC
+(5.66% of its phase charge) at tt on the extracted core (channel_cases at amp 5, duration 14, gap 0, before the
+fix), against the 2% that every net-charge row holds. The sequencer now stores gap 0 as 1, so the interphase always
+holds one GAP cycle with the copy switch, source_enable and park, and the port table says so. The same case then
+gave 0.42% at tt (``signoff sim signoff/nonelle.toml channel_cases --corner tt --samples 0`` at those settings),
+and project row gap0_charge holds it at every corner.
+
+Code 0 drove the electrode from the copier's held gate
+------------------------------------------------------
+
+A code-0 pulse sank 0.14 uA in the cathodic phase at tt and put -6.6 pC into ELEC. With no master current the
+copier has nothing to settle against in COPY. Its diode-connected gate is left where the switch edges put it, and
+can only fall through the copier's own subthreshold current, which shrinks as the gate falls, so four COPY cycles
+leave it holding a fraction of a microampere. We did not try to make the copy settle to zero. At amplitude 0 the
+sequencer now runs the whole timing but keeps the electrode and test-bus switches open, so ELEC is not driven.
+The code-0 pulse then put 0.033 pC into ELEC at tt (channel_cases at amp 0), and project row code0_charge holds it
+at most 0.5 pC at every corner.
+
+Gmin stepping at every code of the dnl sweep
+--------------------------------------------
+
+Every point of the dnl bench's DC sweep falls back to dynamic gmin stepping, about 0.26 s a point against a few ms
+for a point that converges from its neighbour, so one run takes about 70 CPU s. Newton from the previous code's
+solution oscillates rather than converging slowly, because it still fails with itl2 at 2000. It is not fixed by
+reltol, vntol, abstol, gmin, gminfactor, rshunt (1e8 to 1e12), nodedamping, KLU or pivot options, by ramping the
+bits down to 28 mV a step, or by a transient staircase (128 s). With the divider alone and ideal output nodes,
+holding ladder_gate, cascode_gate, the follower's gate or the supply of the code switch drivers at an ideal source
+removes the stepping, so the divider's part is the driver supply taken from the ladder-gate follower. With the
+output stage present the stepping remains even with ladder_gate held, so the output stage has its own part. The
+sweep is unchanged and still above the 30 CPU s aim.

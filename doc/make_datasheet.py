@@ -27,6 +27,7 @@ import dnl  # noqa: E402
 GENERATOR = "doc/make_datasheet.py"
 CONFIG = "signoff/nonelle.toml"
 CLOCK_HZ = 1.38e6
+IREF = 25.5e-6
 FIGURE_SIZE = (6, 3.5)
 DPI = 100
 CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -821,6 +822,39 @@ def supply_figures(time, columns, vdd):
     }
 
 
+NFET = "msky130_fd_pr__nfet_01v8"
+HV_NFET = "msky130_fd_pr__nfet_g5v0d10v5"
+HV_PFET = "msky130_fd_pr__pfet_g5v0d10v5"
+SHIFTERS = ("copy", "track", "sink_reset", "source_enable", "cathodic", "anodic", "cathodic_bus", "anodic_bus",
+            "park")
+BRANCHES = (
+    ("Ladder input, out and dump cascodes", [f"xdiv.xout_cascode.{HV_NFET}", f"xdiv.xdump_cascode.{HV_NFET}"]),
+    ("Cascode bias sinks, ibp and ibn", [f"xdiv.xibp_sink.{NFET}", f"xdiv.xibn_sink.{NFET}"]),
+    ("VDDH bias mirror, its two replicas and the ladder-gate follower",
+     [f"xdiv.xpmos_reference.{HV_PFET}", f"xdiv.xpmos_gate_replica.{HV_PFET}", f"xdiv.xpmos_replica.{HV_PFET}",
+      f"xdiv.xgate_follower.{HV_NFET}"]),
+    ("Level shifters, nine VDD sense branches", [f"xls_{name}.xsense_diode.{HV_PFET}" for name in SHIFTERS]),
+)
+
+
+def supply_breakdown(path, vdd, iref):
+    """Mean branch currents in the full-scale cathodic phase, the rest by difference from both supplies."""
+    branches = [(label, [f"@m.xchan.{device}[id]" for device in devices]) for label, devices in BRANCHES]
+    names = ["i(vvdd)", "i(vvddh)", "v(cathodic)"] + [name for _, group in branches for name in group]
+    try:
+        time, columns = channel.read_table(path, names)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from None
+    cathodic = channel.high_spans(time, columns["v(cathodic)"], vdd / 2)[0]
+    window = channel.inner(cathodic)
+    total = channel.window_mean(time, -(columns["i(vvdd)"] + columns["i(vvddh)"]), *window)
+    lines = [("IREF input, from the bench source", iref)]
+    for label, names in branches:
+        lines.append((label, sum(channel.window_mean(time, np.abs(columns[name]), *window) for name in names)))
+    lines.append(("Buffers, drivers, OTA and leakage, by difference", total - sum(value for _, value in lines)))
+    return lines, total
+
+
 # DOCUMENT
 
 def section(title, mark="-"):
@@ -1013,6 +1047,14 @@ def write_datasheet(args):
         "The channel bench runs the sequencer in d_cosim, where it draws no current, so the sequencer's own "
         "supply comes from the flow and adds to the channel's figure.\n")
     text.append(list_table(["Current", "uA", "Source"], lines, [40, 10, 50]))
+    branches, branch_total = supply_breakdown(run_file(folders, "channel", "tt", "channel.dat"), vdd, IREF)
+    text.append(
+        "The branches below are the mean device currents of the same tt run over the inner part of the "
+        "full-scale cathodic phase, where no stimulus flows from either supply. The last line is what is left "
+        "of both supplies' current.\n")
+    branch_lines = [[label, fixed(value * 1e6, 2)] for label, value in branches]
+    branch_lines.append(["Both supplies", fixed(branch_total * 1e6, 2)])
+    text.append(list_table(["Branch", "uA"], branch_lines, [60, 40]))
     text.append(
         "The master's full-scale current also flows through the copy switch and the copier in the last HOLD "
         f"cycle and in GAP. At tt the full-scale pulse draws {supply['vddh_charge'] * 1e9:.1f} nC from VDDH, "
