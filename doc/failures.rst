@@ -239,9 +239,10 @@ Code 0 drove the electrode from the copier's held gate
 ------------------------------------------------------
 
 A code-0 pulse sank 0.14 uA in the cathodic phase at tt and put -6.6 pC into ELEC. With no master current the
-copier has nothing to settle against in COPY. Its diode-connected gate is left where the switch edges put it, and
-can only fall through the copier's own subthreshold current, which shrinks as the gate falls, so four COPY cycles
-leave it holding a fraction of a microampere. We did not try to make the copy settle to zero. At amplitude 0 the
+copier has nothing to settle against in COPY. Our reading, which no run here has confirmed by probing the held
+gate, is that the diode-connected gate is left where the switch edges put it and can only fall through the
+copier's own subthreshold current, which shrinks as the gate falls, so four COPY cycles leave it holding a fraction
+of a microampere. We did not try to make the copy settle to zero. At amplitude 0 the
 sequencer now runs the whole timing but keeps the electrode and test-bus switches open, so ELEC is not driven.
 The code-0 pulse then put 0.033 pC into ELEC at tt (channel_cases at amp 0), and project row code0_charge holds it
 at most 0.5 pC at every corner.
