@@ -143,10 +143,13 @@ ff_hot with the output stage and the recovery OTA extracted, and "every crossing
 Held-gate coupling at code 5
 ----------------------------
 
-Every capacitor between ng and another net in the extraction of the output stage, with that net's step from the
-end of COPY into the cathodic phase in the code-5 pulse of channel_cases at tt. The step of ncc now happens in the
-second HOLD cycle, when the park switch closes, and the sum stays under the 1 fC budget. The wiring to VSS
-(290 fF) and the four MIM units are left out, since VSS does not step.
+Every capacitor between ng and another net in the extraction of the output stage, with that net's step from the end
+of COPY into the cathodic phase in a code-5 pulse at tt. The capacitors are from signoff's capacitance-only
+extraction of layout/output_stage.tcl, which is unchanged since commit 1505430, read from a signoff run at commit
+af05617. The steps are from channel_cases at code 5 and tt on that extraction, run with signoff sim at af05617 from
+a copy of the deck that saves these nets. The step of ncc happens in the second HOLD cycle, when the park switch
+closes, and the sum stays under the 1 fC budget. The wiring to VSS (290 fF) and the four MIM units are left out,
+since VSS does not step.
 
 .. list-table::
    :header-rows: 1
@@ -156,12 +159,12 @@ second HOLD cycle, when the park switch closes, and the sum stays under the 1 fC
      - Step (V)
      - Charge (fC)
    * - nsc
-     - 4.967
+     - 4.966
      - +0.005
      - +0.026
    * - ncc
      - 0.099
-     - +1.439
+     - +1.440
      - +0.143
    * - track_b
      - 0.044
@@ -170,9 +173,9 @@ second HOLD cycle, when the park switch closes, and the sum stays under the 1 fC
    * - track
      - 0.034
      - -5.0
-     - -0.171
+     - -0.170
    * - sink_reset
-     - 0.024
+     - 0.062
      - 0
      - 0
    * - vcasn

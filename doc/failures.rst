@@ -232,20 +232,23 @@ before the anodic edge. A code-5 pulse of 14 cycles a phase with gap 0, fired fr
 (5.66% of its phase charge) at tt on the extracted core (channel_cases at amp 5, duration 14, gap 0, before the
 fix), against the 2% that every net-charge row holds. The sequencer now stores gap 0 as 1, so the interphase always
 holds one GAP cycle with the copy switch, source_enable and park, and the port table says so. The same case then
-gave 0.42% at tt (``signoff sim signoff/nonelle.toml channel_cases --corner tt --samples 0`` at those settings),
-and project row gap0_charge holds it at every corner.
+gave 0.42% at tt, 0.31% at ss_cold and 0.70% at ff_hot (``signoff sim signoff/nonelle.toml channel_cases`` at
+each corner, at those settings), and project row gap0_charge holds it at every corner.
 
 Code 0 drove the electrode from the copier's held gate
 ------------------------------------------------------
 
-A code-0 pulse sank 0.14 uA in the cathodic phase at tt and put -6.6 pC into ELEC. With no master current the
-copier has nothing to settle against in COPY. Our reading, which no run here has confirmed by probing the held
-gate, is that the diode-connected gate is left where the switch edges put it and can only fall through the
-copier's own subthreshold current, which shrinks as the gate falls, so four COPY cycles leave it holding a fraction
-of a microampere. We did not try to make the copy settle to zero. At amplitude 0 the
-sequencer now runs the whole timing but keeps the electrode and test-bus switches open, so ELEC is not driven.
-The code-0 pulse then put 0.033 pC into ELEC at tt (channel_cases at amp 0), and project row code0_charge holds it
-at most 0.5 pC at every corner.
+A code-0 pulse sank 0.14 uA in the cathodic phase at tt and put -6.6 pC into ELEC. The copier held the master's
+current, which is not zero at code 0 when the copy is taken. A probe of the schematic channel at tt (channel_cases
+at amp 0 with the copier, master and divider output currents saved) shows why. When dac_enable rises, the divider
+output kicks to 1.5 uA for about a cycle and pulls the master's gate down. With no ladder current the master's input
+diode then recovers only through its own subthreshold current, so the master still delivers 10 x 14 to 22 nA in
+COPY while the divider gives 5 nA. The copier, diode connected, settles on that 0.18 to 0.22 uA (ng at 0.57 V, against
+0.66 V at code 1) and holds 0.18 uA through the cathodic phase. The extracted core holds ng at 0.55 V. We did not try
+to make the copy settle to zero. At amplitude 0 the sequencer now runs the whole timing but keeps the electrode and
+test-bus switches open, so ELEC is not driven. The code-0 pulse then put 0.033 pC into ELEC at tt, 0.029 pC at
+ss_cold and 0.023 pC at ff_hot (channel_cases at amp 0 on the extracted core), and project row code0_charge holds
+it at most 0.5 pC at every corner.
 
 Gmin stepping at every code of the dnl sweep
 --------------------------------------------
