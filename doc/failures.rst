@@ -257,5 +257,13 @@ reltol, vntol, abstol, gmin, gminfactor, rshunt (1e8 to 1e12), nodedamping, KLU 
 bits down to 28 mV a step, or by a transient staircase (128 s). With the divider alone and ideal output nodes,
 holding ladder_gate, cascode_gate, the follower's gate or the supply of the code switch drivers at an ideal source
 removes the stepping, so the divider's part is the driver supply taken from the ladder-gate follower. With the
-output stage present the stepping remains even with ladder_gate held, so the output stage has its own part. The
-sweep is unchanged and still above the 30 CPU s aim.
+output stage present the stepping remains even with ladder_gate held, so the output stage has its own part.
+
+The bench now steps the code in a transient instead, 10 us a code with 10 ns edges, and reads the master current
+at the end of each hold. The capacitances keep every time point close to the last one, so Newton needs about four
+iterations a time point, and only code 0 (a one-point DC run) and the operating point at code 1 use gmin stepping.
+With gear integration and trtol at 1000 a run takes 13 to 16 CPU s against 54 to 87 s for the DC sweep. At the
+default trtol it took 59 s at tt, and trapezoidal integration at trtol 1000 moved the currents by up to 0.7 LSB.
+Against the DC sweep every code agrees within 0.002 LSB at tt, ss_cold, ff_hot and mismatch seeds 1 to 3, and
+the largest differences sit at codes 2 and 3, where the master settles slowest. Every DNL and INL figure is the
+same within 0.0001 LSB. Holds of 20 us bring the difference down to 0.0004 LSB at about 23 CPU s a run.

@@ -191,8 +191,9 @@ cores for about 2 minutes of wall time.
 | faults | OTA tail (recovery), track switch (channel and model) | 9 | | 1,147 |
 | output_stage_block, recovery_ota_block | Each drawn block alone, extracted | 6 | | 26 |
 
-The dnl sweep takes most of the CPU time. ngspice falls back to gmin stepping at almost every code of the DC sweep,
-and neither KLU, a Gray-code order nor other iteration limits removed that.
+The dnl sweep took most of the CPU time in that run, because ngspice fell back to gmin stepping at every code of
+its DC sweep. The bench now steps the code in a transient, which gives the same currents within 0.002 LSB and took
+13 to 16 CPU s a run at tt, ss_cold, ff_hot and three mismatch seeds on one machine (doc/failures.rst).
 
 ## Notes
 
