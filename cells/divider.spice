@@ -34,13 +34,12 @@ xcopy_switch ladder7 copy_enable copy_drain vss sky130_fd_pr__nfet_01v8 w=20 l=0
 * about IREF/160. The sink is 1.2/4.5 so that the ratio to the 8/4 reference follows it
 * within 15% over the corners, where narrow units alone spread by 25%. Legs are two units like the
 * series units, because a single long leg composes differently at each corner.
-* A set bit takes its leg top to copy_drain and a clear bit to vdd, both above pinch-off, so the
-* division holds in weak inversion. The dump switches are driven from ladder_gate, which holds a
-* clear leg top near 1 V instead of vdd. The units' drain-induced gain then differs little between
-* set and clear legs, and the steps stay within 10% of each other.
-* The dump switches are 0.8/2 so that their gates load the drivers. With minimum switches a 50 ps
-* bit edge pulled the driver output 0.11 V below VSS through its overlap, 1.91 V from vdd at tt.
-* At 0.8/2 the worst is 1.945 V at ff_hot with the same edge.
+* A set bit takes its leg top to copy_drain and a clear bit to the dump terminal, both above
+* pinch-off, so the division holds in weak inversion. The dump switches are driven from
+* ladder_gate, which holds a clear leg top near 0.85 V. The units' drain-induced gain then differs
+* little between set and clear legs, and every single step stays within 0.0165 to 0.0249%.
+* The dump switches return to the dump terminal, not to vdd. A fast bit edge pulls each driver
+* output below VSS through its overlap, which put 1.95 V across a dump switch whose drain sat at vdd.
 xtrim_sink trim_node4 iref trim_sink vss sky130_fd_pr__nfet_01v8 w=1.2 l=4.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xtrim_enable trim_sink dac_enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Bit 4
@@ -48,7 +47,7 @@ xtrim_leg4_0 trim_leg4 iref trim_node4 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.
 xtrim_leg4_1 trim_top4 iref trim_leg4 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrim_series4 trim_node3 iref trim_node4 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrim_set4 copy_drain trim4 trim_top4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim_dump4 vdd trim_dump4 trim_top4 vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xtrim_dump4 dump_terminal trim_dump4 trim_top4 vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xtrim_dump_p4 trim_dump4 trim4 ladder_gate ladder_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtrim_dump_n4 trim_dump4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Bit 3
@@ -56,7 +55,7 @@ xtrim_leg3_0 trim_leg3 iref trim_node3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.
 xtrim_leg3_1 trim_top3 iref trim_leg3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrim_series3 trim_node2 iref trim_node3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrim_set3 copy_drain trim3 trim_top3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim_dump3 vdd trim_dump3 trim_top3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xtrim_dump3 dump_terminal trim_dump3 trim_top3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xtrim_dump_p3 trim_dump3 trim3 ladder_gate ladder_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtrim_dump_n3 trim_dump3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Bit 2
@@ -64,7 +63,7 @@ xtrim_leg2_0 trim_leg2 iref trim_node2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.
 xtrim_leg2_1 trim_top2 iref trim_leg2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrim_series2 trim_node1 iref trim_node2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrim_set2 copy_drain trim2 trim_top2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim_dump2 vdd trim_dump2 trim_top2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xtrim_dump2 dump_terminal trim_dump2 trim_top2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xtrim_dump_p2 trim_dump2 trim2 ladder_gate ladder_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtrim_dump_n2 trim_dump2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Bit 1
@@ -72,20 +71,20 @@ xtrim_leg1_0 trim_leg1 iref trim_node1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.
 xtrim_leg1_1 trim_top1 iref trim_leg1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrim_series1 trim_node0 iref trim_node1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrim_set1 copy_drain trim1 trim_top1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim_dump1 vdd trim_dump1 trim_top1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xtrim_dump1 dump_terminal trim_dump1 trim_top1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xtrim_dump_p1 trim_dump1 trim1 ladder_gate ladder_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtrim_dump_n1 trim_dump1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Bit 0
 xtrim_leg0_0 trim_leg0 iref trim_node0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrim_leg0_1 trim_top0 iref trim_leg0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrim_set0 copy_drain trim0 trim_top0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim_dump0 vdd trim_dump0 trim_top0 vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xtrim_dump0 dump_terminal trim_dump0 trim_top0 vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xtrim_dump_p0 trim_dump0 trim0 ladder_gate ladder_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtrim_dump_n0 trim_dump0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * End leg, always dumped
 xtrim_end_0 trim_end_mid iref trim_node0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrim_end_1 trim_end iref trim_end_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrim_end_switch vdd ladder_gate trim_end vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xtrim_end_switch dump_terminal ladder_gate trim_end vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * ENABLE
 * The copy switch gate slews over about 60 ns through the long limiter devices. A fast edge
