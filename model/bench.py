@@ -1,13 +1,12 @@
 import importlib.util
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from model import blocks, spice
+from model import blocks, spice, trim
 from model.charge import charge_noise, droop_rate, net_charge, settled_point, superposed_ratio
 from model.drift import full_scale_drift
 from model.parameters import ParameterError, read_parameters, write_parameters
@@ -60,8 +59,8 @@ def environment():
 
 
 class Runner:
-    """Fills and runs the bench's decks in its folder, one after another, and keeps each one's
-    CPU time, parsing included."""
+    """Fills and runs the bench's decks in its folder and keeps each one's CPU time, parsing
+    included. Decks with different names can run from parallel threads."""
 
     def __init__(self, setting):
         self.folder = setting["folder"]
@@ -73,10 +72,7 @@ class Runner:
 
     def run(self, template, deck, **values):
         text = spice.fill(TEMPLATES / template, {**self.common, **values})
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = spice.run(deck, text, self.folder)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.seconds[deck] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        log, self.seconds[deck] = spice.timed_run(deck, text, self.folder)
         return log
 
 
@@ -264,6 +260,26 @@ def block_figures(parameters, runs, partial):
     return lines
 
 
+def trim_figures(runner, parameters):
+    """The tester's search on model channels at full scale, with the trim DAC's codes from this
+    bench's own run of the trim step deck. The model has no mismatch of its own, so each
+    channel's d takes the 0.008% sigma of the extracted runs."""
+    log = runner.run(ROOT / "benches" / "trim" / "step.sp", "trim_step.sp")
+    fractions = trim.dac_fractions(spice.results(log))
+    full_scale = net_charge(parameters, 255)
+    source = full_scale["anodic"]
+    # A sink test pulse carries the cathodic phase noise and the sampled gate noise, a source
+    # test pulse the anodic phase noise.
+    noise = charge_noise(parameters, 255)
+    sink_sigma = math.hypot(noise["cathodic"], noise["sampled"]) / source
+    source_sigma = noise["anodic"] / source
+    result = trim.monte_carlo(-full_scale["net"] / source, sink_sigma, source_sigma, fractions)
+    return [("trim_net_3sigma_pct", result["three_sigma_pct"]), ("trim_pairs", result["pairs"]),
+            ("trim_step_pct", 100 * result["step"]), ("trim_range_pct", 100 * fractions[-1]),
+            ("trim_pair_sigma_pct", 100 * math.hypot(sink_sigma, source_sigma)),
+            ("trim_mismatch_pct", 100 * trim.MISMATCH)]
+
+
 def write_outputs(folder, parameters, result, seconds):
     """drift.csv holds two rows a pulse: the electrode when the buffer comes back on after it, and
     just before the next pulse."""
@@ -315,8 +331,9 @@ def main():
                   ("net_charge_full_scale_pc", 1e12 * net_charge(parameters, 255)["net"]),
                   ("charge_noise_full_scale_pc", 1e12 * charge_noise(parameters, 255)["total"])]
         lines += block_figures(parameters, runs, partial)
+        lines += trim_figures(runner, parameters)
         lines.append(("cpu_s", sum(runner.seconds.values())))
-    except (BenchError, spice.SimulationError, ParameterError, ValueError, RuntimeError) as error:
+    except (BenchError, spice.SimulationError, ParameterError, trim.TrimError, ValueError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

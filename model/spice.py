@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -48,13 +49,22 @@ def code_sources():
 
 def run(deck, text, folder):
     """Write and run one deck in batch mode. Returns the log, raises on any failure."""
+    return timed_run(deck, text, folder)[0]
+
+
+def timed_run(deck, text, folder):
+    """As run, and also the CPU seconds of this ngspice process alone, so that runs in parallel
+    threads are each timed by themselves."""
     folder = Path(folder)
     path = folder / deck
     path.write_text(text)
     log = path.with_suffix(".log")
     with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, wait_status, usage = os.wait4(process.pid, 0)
+        process.returncode = status = os.waitstatus_to_exitcode(wait_status)
+    seconds = usage.ru_utime + usage.ru_stime
     output = log.read_text(errors="replace")
     fatal = [line.strip() for line in output.splitlines() if FATAL.search(line)]
     if status != 0 or fatal:
@@ -62,7 +72,7 @@ def run(deck, text, folder):
         raise SimulationError(f"{path.name}: {reason} (see {log.name})")
     if "Total analysis time" not in output:
         raise SimulationError(f"{path.name}: the run did not finish (see {log.name})")
-    return output
+    return output, seconds
 
 
 def results(log):
