@@ -133,6 +133,51 @@ benches/model/ at each corner, writes params.json, fits nothing to the transisto
 the model's net charge with whole-channel pulses at codes 5, 16, 128 and 255. It also writes drift.csv and
 recovery_iv.csv for the datasheet.
 
+## Trim
+
+The production tester nulls each channel's polarity mismatch through the test bus. The search is product code in
+model/trim.py, and the trim bench (`python3 -m model.trim_bench`, a command bench of signoff/nonelle.toml) runs it
+on the transistors at each corner:
+
+- The trim step s is the mean step of the trim DAC, from a DC run of the divider alone at the corner
+  (benches/trim/step.sp).
+- TBUS is loaded with a copy of the electrode (5.6 kOhm and 100 nF to VMID), which is held at VMID until the
+  cathodic test phase starts and is left as that phase leaves it for the anodic test pulse. Both test pulses are
+  full-scale 50/10/50 us pulses, the cathodic one first, and the bus charge of each whole phase gives
+  d = (Q_sink - Q_source) / Q_source.
+- The code is m = round(|d| / s), and trim[5] = 1 (raise the source) when the sink is larger. The search measures
+  at trim 0 and at that code, and one code further if the residual is over half a step. The measured code with the
+  smallest |d| is kept.
+
+Each measurement is its own ngspice process, because d_cosim runs only the first analysis of a session, and it
+fires one pair of test pulses, because the transient is noiseless. The bench then fires a full-scale, a code-5 and
+a code-16 pulse with the found code on the electrode. Each is the first pulse of its own process, so it starts
+from the recovery buffer's settled point. The 1.8 V stress is taken over every process. Up to three processes run
+at once, and the three electrode pulses at each nonzero measured code are queued right behind its measurement, so
+they are usually done when the search ends.
+
+On silicon the held gate samples noise that moves one pair's d by about six steps, so the tester averages N pairs
+a measurement, with N from the model's noise estimate so that the sigma of d is at most half a step. The model
+bench runs the same search on 1,000 channels with a noise draw for every test pulse. Each channel has the model's
+systematic d and a 0.008% mismatch draw, because the model itself has no mismatch.
+
+| Figure | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| Trim step / range | 0.0205 / 0.635 | 0.0178 / 0.551 | 0.0234 / 0.726 | % |
+| d at trim 0, bus | 0.109 | 0.062 | 0.155 | % |
+| Code found (trim[5:0]) | 38 | 36 | 39 | |
+| Measurements | 3 | 3 | 2 | |
+| Bus residual, limit 0.03 | 0.0102 | 0.0072 | 0.0044 | % |
+| Full-scale net charge on the electrode, limit 0.05 | 0.0077 | 0.0043 | 0.0013 | % |
+| Code-5 / code-16 net charge, limit 2 | 0.0065 / 0.068 | 0.020 / 0.077 | 0.140 / 0.027 | % |
+| Largest voltage across a 1.8 V device, limit 1.95 | 1.844 | 1.762 | 1.926 | V |
+| ngspice CPU time of the bench | 360 | 376 | 211 | s |
+| Wall time of the bench | 176 | 179 | 114 | s |
+
+These come from `signoff sim signoff/nonelle.toml trim --corner CORNER --samples 0 -j 3`, one corner at a time, with
+the divider, level shifters and test gates schematic. The speculative electrode pulses at a code that the search
+then left cost about 90 s of CPU time at tt and ss_cold, where a third measurement was taken.
+
 ## Sequencer flow
 
 flow/run.sh takes rtl/sequencer.sv through the stock OpenROAD flow on sky130_fd_sc_hd (read_slang in Yosys) with
@@ -212,3 +257,5 @@ and neither KLU, a Gray-code order nor other iteration limits removed that.
   antenna checker's counts.
 - The model at the corner crossings and with mismatch seeds, and `.noise` runs at codes 16 and 128, which take
   their spectra by interpolation between codes 5 and 255.
+- The trim search with mismatch seeds and at the corner crossings, and the trim found at 27 C applied at 0 C and
+  70 C (`make trim_temperature` is not written yet).
