@@ -74,7 +74,7 @@ clean:
 
 # CORNER CROSSINGS AND SAFE REGION
 # Both are too long for CI. Each run folder keeps spec/table.md, which is copied out as the summary.
-.PHONY: crossings safe_region
+.PHONY: crossings safe_region trim_temperature
 
 crossings: setup benches layout
 	@mkdir -p build; status=0; \
@@ -87,3 +87,7 @@ safe_region: setup benches layout
 	signoff run crossings/safe_region.toml --only spec -v -j 6 --out build/safe_region > build/safe_region.log 2>&1 || status=$$?; \
 	cat build/safe_region.log; cp build/safe_region/spec/table.md build/safe_region_summary.md; \
 	echo "== summary in build/safe_region_summary.md"; exit $$status
+
+# The search at 27 C for tt, ss and ff, then the full-scale pulse with that code at 0 C and 70 C.
+trim_temperature: setup benches layout
+	$(PYTHON) crossings/trim_temperature.py
