@@ -39,7 +39,7 @@ AREAS_UM2 = {"output_stage": 14478.24, "recovery_ota": 1143.29}
 AREAS_SOURCE = "lvs figures of the block configurations, CI run of commit 1505430"
 
 # Benches that are commands rather than decks, and what their figures come from
-COMMAND_NETLISTS = {"model": "model", "sequencer": "RTL", "flow": "routed"}
+COMMAND_NETLISTS = {"model": "model", "trim": "extracted core", "sequencer": "RTL", "flow": "routed"}
 
 # ELECTRICAL TABLE
 # Label, row and the index of the value within one run, or None for the worst of all its values.
@@ -50,6 +50,8 @@ CHARACTERISTICS = [
     ("Net charge, code 5 from a long idle", "code5_charge", None),
     ("Net charge, code 16 from a long idle", "code16_charge", None),
     ("Net charge, 255 with 128 written during GAP", "registered_amplitude", None),
+    ("Net charge, code 5, 14 cycles a phase, gap 0", "gap0_charge", None),
+    ("Charge into ELEC, code-0 pulse", "code0_charge", None),
     ("Charge beyond the settled current, first 2 us of a code-5 anodic phase", "anodic_edge_charge", None),
     ("Source against sink mismatch, sigma of 20 seeds", "polarity_sigma", None),
     ("Compliance deviation, cathodic, ELEC 0.5 V to VDDH - 0.5 V", "compliance", 0),
@@ -79,6 +81,15 @@ MODEL = [
     ("Model against transistors, net charge of a full-scale pulse", "model_agreement", None),
     ("Drift from the settled point over 10,000 pulses at 168 Hz", "drift", None),
     ("Recovery buffer offset", "ota_offset", None),
+]
+
+TRIM = [
+    ("Bus residual after the search, full scale", "trim_residual", None),
+    ("Net charge, full-scale pulse with the found code", "trim_net_charge", None),
+    ("Net charge, code 5 with the found code", "trim_code5_charge", None),
+    ("Net charge, code 16 with the found code", "trim_code16_charge", None),
+    ("Largest voltage across a 1.8 V device, trimmed pulses", "trim_lv_stress", None),
+    ("Model, trimmed full-scale net charge at 3 sigma of 1,000 channels", "trim_model", None),
 ]
 
 LOGIC = [
@@ -126,12 +137,25 @@ def row_corners(spec, corners):
     return list(corners)
 
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def condition_value(value):
+    """A condition as a number, with SPICE's scale suffixes (tstop = "40u")."""
+    if isinstance(value, (int, float)):
+        return float(value)
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", str(value).strip().lower())
+    if not match:
+        raise DatasheetError(f"cannot read the condition value {value!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
 def row_conditions(spec):
     """Every combination of the row's at = {...}, as sorted (name, float) tuples."""
     at = spec.get("at", {})
     names = sorted(at)
     choices = [value if isinstance(value, list) else [value] for value in (at[name] for name in names)]
-    return [tuple(zip(names, (float(value) for value in combination)))
+    return [tuple(zip(names, (condition_value(value) for value in combination)))
             for combination in itertools.product(*choices)]
 
 
@@ -170,7 +194,7 @@ def parse_where(text, path):
         name, equals, number = word.partition("=")
         if not equals:
             raise DatasheetError(f"{path}: cannot read the condition {word!r}")
-        conditions.append((name, float(number)))
+        conditions.append((name, condition_value(number)))
     return words[0], tuple(sorted(conditions)), statistic
 
 
@@ -513,6 +537,22 @@ def safe_region(root):
             converted.append(f"{cycles} ({int(cycles) / CLOCK_HZ * 1e6:.0f} us)")
         out.append(converted)
     return list_table(header, out), run.group(1), run.group(2).strip()
+
+
+def trim_temperature(root):
+    """The table of a code found at 27 C and the pulses at 0 C and 70 C, and the run that made it."""
+    path = need(root / "doc/trim.rst", "trim notes")
+    text = path.read_text()
+    run = re.search(r"Room-temperature trim.*?at commit (\w+)\. Made\s+by::\s+(.+?)\n", text, re.S)
+    table = re.search(r"Code found at 27 C.*?\n\n((?:[+|].*\n)+)", text, re.S)
+    if not run or not table:
+        raise DatasheetError(f"{path}: cannot find its run or its table of the code found at 27 C")
+    lines = [[cell.strip() for cell in line.strip("|").split("|")]
+             for line in table.group(1).splitlines() if line.startswith("|")]
+    header, body = lines[0], lines[1:]
+    if header[0] != "Process" or len(body) != 3 or any(len(cells) != len(header) for cells in body):
+        raise DatasheetError(f"{path}: the table of the code found at 27 C has an unexpected shape")
+    return list_table(header, body), run.group(1), run.group(2).strip()
 
 
 def readme_not_run(root):
@@ -879,11 +919,11 @@ def write_datasheet(args):
     pending = read_pending(root)
     merged = read_values(folders)
     statuses = read_statuses(folders, rows)
-    wanted = list(dict.fromkeys(name for entries in (CHARACTERISTICS, ONE_CORNER, MODEL, LOGIC)
+    wanted = list(dict.fromkeys(name for entries in (CHARACTERISTICS, ONE_CORNER, MODEL, TRIM, LOGIC)
                                 for _, name, _ in entries))
     collected, skipped = collect_rows(wanted, rows, benches, corners, merged, statuses, pending,
                                       args.allow_pending)
-    for _, name, _ in CHARACTERISTICS + MODEL:
+    for _, name, _ in CHARACTERISTICS + MODEL + TRIM:
         if name in collected and "tt" not in collected[name].corners:
             raise DatasheetError(f"row {name} has no tt value for the typical column")
 
@@ -1014,6 +1054,57 @@ def write_datasheet(args):
     if len(model_rows) < len(MODEL):
         text.append("The model rows " + ", ".join(name for _, name, _ in MODEL if name not in collected) +
                     " are pending and were not run, so this section has no model figures yet (see Not run).\n")
+
+    text.append(section("Polarity trim"))
+    text.append(
+        "The trim DAC in the divider adds m x IREF / 5000 (m = 0 to 31) to the ladder's input current while "
+        "the trim is active, so every code moves by the same fraction. trim[5] = 1 raises the source (the DAC "
+        "is on from the first CATHODIC cycle to the end of ANODIC), and trim[5] = 0 raises the sink (on from "
+        "WAKE to the end of HOLD, so the copier holds the trimmed current). Code 0 leaves the channel "
+        "untrimmed, which is how every other row of this datasheet is taken.\n")
+    text.append(characteristics_table([entry for entry in TRIM if entry[1] in collected], collected, rows,
+                                      corners))
+    trim_lines = []
+    for corner in corners:
+        figures = {name: command_figure(folders, "trim", name, corner)
+                   for name in ("trim_code", "trim_step_pct", "trim_range_pct", "trim_measurements",
+                                "trim_residual_signed_pct", "trim_net_charge_signed_pct")}
+        pairs = command_figure(folders, "model", "trim_pairs", corner)
+        if None in figures.values() or pairs is None:
+            if "trim_residual" in collected:
+                raise DatasheetError(f"trim/{corner}: a trim figure is missing from the command logs")
+            continue
+        word = int(figures["trim_code"])
+        trim_lines.append([corner, f"{word} ({'source' if word >= 32 else 'sink'} +{word % 32})",
+                           fixed(figures["trim_step_pct"], 4), fixed(figures["trim_range_pct"], 3),
+                           f"{int(figures['trim_measurements'])}", fixed(figures["trim_residual_signed_pct"], 4),
+                           fixed(figures["trim_net_charge_signed_pct"], 4), f"{int(pairs)}"])
+    if trim_lines:
+        text.append(
+            "The search on the transistors, at each corner. The residual is d = (Q_sink - Q_source) / Q_source "
+            "on the bus at the found code, the net charge is the electrode's (positive when the anodic phase carries more), and "
+            "N is the number of pulse pairs a measurement averages on silicon, from the model's noise.\n")
+        text.append(list_table(["Corner", "Code found", "Step (%)", "Range (%)", "Measurements",
+                                "Residual (%)", "Net charge (%)", "N"], trim_lines,
+                               [10, 16, 10, 10, 12, 12, 14, 6]))
+    temperature_table, temperature_commit, temperature_command = trim_temperature(root)
+    text.append(
+        "Production trims at room temperature. The table gives the full-scale net charge with a code found at "
+        f"27 C, at 0 C and 70 C. It is taken from doc/trim.rst, run at commit {temperature_commit} by "
+        f"``{temperature_command}``, and not from {run}.\n")
+    text.append(temperature_table)
+    text.append(
+        "The tester's procedure, one channel at a time:\n\n"
+        "1. Load TBUS with a copy of the electrode, 5.6 kOhm and 100 nF to VMID, held at VMID.\n"
+        "2. Set test_enable, amplitude 255, duration 69, gap 14 and trim 0.\n"
+        "3. Release the copy as the cathodic test phase starts (test_polarity 0), fire, and integrate the bus "
+        "charge over the whole phase. Leave the copy as the phase leaves it, fire the anodic test pulse "
+        "(test_polarity 1) and integrate it the same way.\n"
+        "4. Repeat steps 1 to 3 N times and form d = (Q_sink - Q_source) / Q_source from the sums.\n"
+        "5. Take m = round(|d| / step), capped at 31, with trim[5] = 1 when d is positive (sink larger), and "
+        "measure again at that code.\n"
+        "6. If the residual is over half a step, measure once more a code further in the residual's direction.\n"
+        "7. Keep the measured code with the smallest residual.\n")
 
     text.append(section("Sequencer"))
     logic_rows = [entry for entry in LOGIC if entry[1] in collected]

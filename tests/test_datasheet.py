@@ -14,7 +14,7 @@ CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
 PLOTS = ["datasheet_pulse.png", "datasheet_pulse_code5.png", "datasheet_compliance.png", "datasheet_dnl.png",
          "datasheet_recovery.png", "datasheet_drift.png", "datasheet_layout.png"]
 SECTIONS = ["Block diagram", "Ports", "Pulse sequence", "Electrical characteristics",
-            "Charge recovery, drift and offset", "Sequencer", "Safe region of code and phase length", "Supply",
+            "Charge recovery, drift and offset", "Polarity trim", "Sequencer", "Safe region of code and phase length", "Supply",
             "Area", "Not run"]
 
 
@@ -254,7 +254,7 @@ def test_compliance_with_one_ramp_fails(case, tmp_path, capsys):
 def project_copy(tmp_path, pending):
     root = tmp_path / "root"
     for name in ["README.md", "signoff/nonelle.toml", "signoff/nonelle.limits.toml", "rtl/sequencer.sv",
-                 "cells/channel.spice", "doc/safe_region.rst"]:
+                 "cells/channel.spice", "doc/safe_region.rst", "doc/trim.rst"]:
         (root / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(datasheet.ROOT / name, root / name)
     (root / "signoff/pending").write_text(pending)

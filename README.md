@@ -258,5 +258,8 @@ its DC sweep. The bench now steps the code in a transient, which gives the same 
   antenna checker's counts.
 - The model at the corner crossings and with mismatch seeds, and `.noise` runs at codes 16 and 128, which take
   their spectra by interpolation between codes 5 and 255.
-- The trim search with mismatch seeds and at the corner crossings, and the trim found at 27 C applied at 0 C and
-  70 C (`make trim_temperature` is not written yet).
+- The trim search with mismatch seeds and at the corner crossings. `make trim_temperature` covers 27 C against
+  0 C and 70 C for tt, ss and ff at their corner supplies (doc/trim.rst), outside CI.
+- A trimmed pulse at the register ends of duration and gap, and the trim at its ends (magnitude 31 of either
+  sign) under the sequencer. The trim DAC's step run covers every magnitude, and the untrimmed ends (duration 1
+  with gap 0 at code 255, and duration and gap 511 at code 128) were run once at tt.

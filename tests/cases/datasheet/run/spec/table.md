@@ -30,3 +30,11 @@
 | Sequencer setup slack, slow and fast corners | | | ns | | | | met on the schematic |
 | Supply current beyond the stimulus during a full-scale phase | | | uA | | | | met on the schematic |
 | Test-bus current against electrode current, codes 5 and 255, both polarities | | | % | | | | met on the schematic |
+| Net charge of a code-5 pulse of 14 cycles a phase with gap 0, fired from a long idle | | | % | | | | met on the schematic |
+| Charge into ELEC over a whole code-0 pulse fired from a long idle | | | pC | | | | met on the schematic |
+| Magnitude of the bus d at the code found by the tester's search, full-scale test pulses into a copy of the electrode | | | % | | | | met on the schematic |
+| Net charge of a full-scale pulse on the electrode with the found trim code | | | % | | | | met on the schematic |
+| Net charge of a code-5 pulse on the electrode with the trim code found at full scale | | | % | | | | met on the schematic |
+| Net charge of a code-16 pulse on the electrode with the trim code found at full scale | | | % | | | | met on the schematic |
+| Largest voltage across any two terminals of a 1.8 V device over the trimmed pulses | | | V | | | | met on the schematic |
+| Trimmed full-scale net charge at 3 sigma, the tester's search with averaged pairs on 1,000 model channels | | | % | | | | met on the schematic |
