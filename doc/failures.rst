@@ -270,3 +270,28 @@ default trtol it took 59 s at tt, and trapezoidal integration at trtol 1000 move
 Against the DC sweep every code agrees within 0.002 LSB at tt, ss_cold, ff_hot and mismatch seeds 1 to 3, and
 the largest differences sit at codes 2 and 3, where the master settles slowest. Every DNL and INL figure is the
 same within 0.0001 LSB. Holds of 20 us bring the difference down to 0.0004 LSB at about 23 CPU s a run.
+
+Trim DAC step over the corners
+------------------------------
+
+A first DAC, an R-2R divider of an IREF copy, gave a step of 0.0149% at tt against 0.015 to 0.025%. A 1/16 sink
+(0.5/4 on the IREF gate) under a ladder on the divider's gate_mid node then carried only 0.71 of its nominal share,
+and gate_mid sat at 0.716 V, which left the sink 34 mV above its Vdsat at tt. Any divider built of narrow devices
+alone followed the 8/4 reference only to about 25% over the corners, and single long legs composed differently
+from stacked units at each corner, so the step size lost its monotonic order at one corner or another. The DAC now
+puts its sink (1.2/4.5) and a ladder of 1/1 units, two to a leg, on the IREF gate as one long device, which keeps
+the mean step within 0.0178 to 0.0234% over tt, ss_cold and ff_hot. With clear legs dumped straight to vdd, the
+drain-induced gain of the units skewed the bit weights by 10 to 25%. Dump switches gated from ladder_gate hold a
+clear leg top near 0.85 V, close to a set one at 0.54 V, and every single step then stays within 0.0165 to
+0.0249%. These figures are from the DAC's block run (benches/trim/step.sp) at each corner.
+
+Trim DAC dump switches at the 1.8 V rating
+------------------------------------------
+
+The dump switch of each clear leg first drained into vdd. A fast bit edge pulls its driver's output below VSS
+through the overlap capacitance, and with minimum switches a 50 ps edge put 1.91 V across a dump switch at tt. A
+0.8/2 switch as the driver's load brought that to 1.945 V at ff_hot, but it took the DAC to 32.0 um2, 1.04% of the
+divider's device area against 1%. The dump legs now return to the ladder's dump terminal, near 1.2 V, which carries
+their current to vdd through the dump cascode. With 0.6/2 switches the DAC is 29.6 um2 (0.97%), the step run is
+unchanged, dnl_nominal at tt moved from 0.0366 to 0.0368 LSB, and all five bits stepped through buffers at ff_hot put
+at most 1.912 V across a 1.8 V device.

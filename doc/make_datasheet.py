@@ -1057,8 +1057,8 @@ def write_datasheet(args):
 
     text.append(section("Polarity trim"))
     text.append(
-        "The trim DAC in the divider adds m x IREF / 5000 (m = 0 to 31) to the ladder's input current while "
-        "the trim is active, so every code moves by the same fraction. trim[5] = 1 raises the source (the DAC "
+        "The trim DAC in the divider adds m x IREF / 5120 (m = 0 to 31, about 0.02% of the phase current a "
+        "step) to the ladder's input current while the trim is active, so every code moves by the same fraction. trim[5] = 1 raises the source (the DAC "
         "is on from the first CATHODIC cycle to the end of ANODIC), and trim[5] = 0 raises the sink (on from "
         "WAKE to the end of HOLD, so the copier holds the trimmed current). Code 0 leaves the channel "
         "untrimmed, which is how every other row of this datasheet is taken.\n")
@@ -1101,7 +1101,8 @@ def write_datasheet(args):
         "charge over the whole phase. Leave the copy as the phase leaves it, fire the anodic test pulse "
         "(test_polarity 1) and integrate it the same way.\n"
         "4. Repeat steps 1 to 3 N times and form d = (Q_sink - Q_source) / Q_source from the sums.\n"
-        "5. Take m = round(|d| / step), capped at 31, with trim[5] = 1 when d is positive (sink larger), and "
+        "5. Take m = round(|d| / step), with the step from the table above, capped at 31, with trim[5] = 1 "
+        "when d is positive (sink larger), and "
         "measure again at that code.\n"
         "6. If the residual is over half a step, measure once more a code further in the residual's direction.\n"
         "7. Keep the measured code with the smallest residual.\n")

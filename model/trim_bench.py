@@ -173,9 +173,9 @@ def electrode_figures(channel, time, columns, window, vdd):
 
 
 # BENCH
-# The search waits for each measurement, but the three electrode pulses at a nonzero code are
-# queued right behind its measurement, so that they are done if the search ends at that code.
-# Those at a code that the search leaves are cancelled if they have not started.
+# The electrode pulses wait for the found code. Queued behind each measurement, they cost 100 to
+# 160 CPU s at a corner where the search took a third measurement, which put the bench over its
+# 10 CPU minutes under CI's load.
 
 class Bench:
     def __init__(self, setting, pool):
@@ -230,25 +230,19 @@ class Bench:
                 self.pulses[trim_word, code] = self.pool.submit(self.electrode_pulse, trim_word, code)
 
     def measure(self, trim_word):
-        """d at a trim word, for the search. Word 0 queues no electrode pulses, because the
-        systematic mismatch is several steps at every corner."""
+        """d at a trim word, for the search."""
         self.start_measurement(trim_word)
-        if trim_word:
-            self.start_pulses(trim_word)
         self.order.append(trim_word)
         return self.measurements[trim_word].result()["d"]
 
     def found_pulses(self, trim_word):
         self.start_pulses(trim_word)
-        for (word, code), future in self.pulses.items():
-            if word != trim_word:
-                future.cancel()
         return {code: self.pulses[trim_word, code].result() for code in ELECTRODE_CODES}
 
     def stress(self):
-        """Largest 1.8 V stress over every process that ran, the dropped ones included."""
+        """Largest 1.8 V stress over every process that ran."""
         futures = list(self.measurements.values()) + list(self.pulses.values())
-        return max(future.result()["stress"] for future in futures if not future.cancelled())
+        return max(future.result()["stress"] for future in futures)
 
 
 def figures(bench, fractions, found, pulses, wall):

@@ -70,7 +70,7 @@ trim[5] = 0, so the copier holds the raised sink.
 
 The datasheet, doc/datasheet.rst, gives every figure at each corner with its plots, and is made by
 doc/make_datasheet.py from a sign-off run's folders. The table below keeps the worst corner's margin to each
-limit. Every figure is from the CI run of commit 08aa231 (`bash .ci/run` on a clean clone), which ran
+limit. Every figure is from the CI run of commit 065b4cc (`bash .ci/run` on a clean clone), which ran
 `signoff run --release` on signoff/nonelle.toml, signoff/output_stage.toml and signoff/recovery_ota.toml and ended
 SIGNOFF PASS on all three. In the rows marked "extracted core" the output stage and the
 recovery OTA are simulated from their capacitance-only extraction, while the divider, level shifters, test gates
@@ -81,15 +81,15 @@ on the extracted core at the same corner.
 | Row | Netlist | Limit | tt | ss_cold | ff_hot | Worst, margin | Unit |
 |---|---|---|---|---|---|---|---|
 | Full-scale amplitude, cathodic / anodic | extracted core | 250 to 260 at tt, 245 to 265 | 253.0 / 252.7 | 252.7 / 252.5 | 253.9 / 253.5 | tt, 2.7 | uA |
-| Net charge of one full-scale pulse | extracted core | at most 2 | 0.110 | 0.063 | 0.157 | ff_hot, 1.84 | % |
-| Source against sink mismatch, sigma of 20 seeds | extracted core | at most 2.5 | 0.0067 | 0.0057 | 0.0078 | ff_hot, 2.49 | % |
+| Net charge of one full-scale pulse, untrimmed | extracted core | at most 2 | 0.111 | 0.063 | 0.158 | ff_hot, 1.84 | % |
+| Source against sink mismatch, sigma of 20 seeds | extracted core | at most 2.5 | 0.0056 | 0.0058 | 0.0054 | ss_cold, 2.49 | % |
 | Compliance deviation, ELEC 0.5 V to VDDH - 0.5 V | extracted core | at most 2 | 0.64 | 0.46 | 0.97 | ff_hot, 1.03 | % |
 | Settling to 5% after each phase edge, worst of four | extracted core | at most 300 (stretch 150) | 32.9 | 29.0 | 90.7 | ff_hot, 209 | ns |
 | Recovery current at VMID - 1 V / VMID + 1 V | extracted core | 150 to 350 | 240.1 / 230.6 | 240.2 / 231.8 | 239.9 / 229.7 | ff_hot, 79.7 | nA |
 | Test-bus against electrode current, codes 5 and 255 | extracted core | at most 1 | 0.197 | 0.234 | 0.175 | ss_cold, 0.77 | % |
-| Supply current beyond the stimulus, full-scale phase | extracted core | at most 120 (tt) | 68.9 | | | tt, 51.1 | uA |
+| Supply current beyond the stimulus, full-scale phase | extracted core | at most 120 (tt) | 69.0 | | | tt, 51.0 | uA |
 | Recovery buffer phase margin, electrode / open | extracted core | at least 60 | 90.9 / 85.3 | 90.9 / 85.0 | 90.8 / 85.7 | ss_cold, 25.0 | deg |
-| Seeds with DNL at most 0.9 LSB (stretch) | extracted core | at least 16 of 20 | 20 of 20 | | | tt, 4 seeds | |
+| Seeds with DNL at most 0.9 LSB (stretch) | extracted core | at least 16 of 20 | 19 of 20 | | | tt, 3 seeds | |
 | Sequencer bench failures / unknown outputs after reset | RTL | 0 / 0 | 0 / 0 | | | | |
 | Largest voltage across a 1.8 V device | extracted core | at most 1.95 | 1.839 | 1.762 | 1.920 | ff_hot, 0.030 | V |
 | Electrode offset from VMID at fire | extracted core | at most 10 | 2.65 | 1.96 | 3.50 | ff_hot, 6.5 | mV |
@@ -97,17 +97,24 @@ on the extracted core at the same corner.
 | Charge beyond the settled current, first 2 us of a code-5 anodic phase | extracted core | at most 1 | 0.160 | 0.140 | 0.181 | ff_hot, 0.82 | pC |
 | DNL with nominal devices | extracted core | at most 0.5 | 0.037 | 0.206 | 0.175 | ss_cold, 0.29 | LSB |
 | Net charge at codes 5 / 16 from a long idle | extracted core | at most 2 | 0.125 / 0.051 | 0.048 / 0.007 | 0.298 / 0.132 | ff_hot, 1.70 | % |
-| Net charge with amplitude written to 128 during GAP | extracted core | at most 2 | 0.110 | 0.063 | 0.157 | ff_hot, 1.84 | % |
+| Net charge with amplitude written to 128 during GAP | extracted core | at most 2 | 0.111 | 0.063 | 0.158 | ff_hot, 1.84 | % |
+| Net charge, code 5, 14 cycles a phase, gap 0 | extracted core | at most 2 | 0.419 | 0.307 | 0.704 | ff_hot, 1.30 | % |
+| Charge into ELEC, code-0 pulse | extracted core | at most 0.5 | 0.033 | 0.029 | 0.023 | tt, 0.467 | pC |
 | Charge into ELEC at power-up, VDDH ramps of 1 us and 1 ms | extracted core | at most 0.127 | 0.0069 | 0.0052 | 0.0086 | ff_hot, 0.118 | nC |
 | Gate drive towards closing of any switch at power-up | extracted core | at most 0.3 | 0.0003 | 0.0003 | 0.0003 | ff_hot, 0.30 | V |
 | IREF ladder copy above its Vdsat, at the corner's VDD | extracted core (divider into its real loads) | at least 50 | 435 | 480 | 374 | ff_hot, 324 | mV |
 | Output stage alone, compliance deviation | extracted block | at most 2 | 0.56 | 0.47 | 0.85 | ff_hot, 1.15 | % |
 | Recovery OTA alone, current at a 1 V deviation | extracted block | 150 to 350 | 254.4 / 252.8 | 250.8 / 250.2 | 257.9 / 255.6 | ff_hot, 92.1 | nA |
 | Model against transistors, net charge at codes 5, 16, 128 and 255 | model | at most 0.3 | 0.020 | 0.020 | 0.012 | tt, 0.28 | % |
-| Electrode drift over 10,000 full-scale pulses at 168 Hz | model | at most 50 | 2.19 | 1.73 | 2.87 | ff_hot, 47.1 | mV |
+| Electrode drift over 10,000 full-scale pulses at 168 Hz | model | at most 50 | 2.18 | 1.73 | 2.87 | ff_hot, 47.1 | mV |
 | Recovery buffer offset, settled point less VMID (stretch) | model | none | 2.65 | 1.96 | 3.50 | | mV |
+| Bus residual after the trim search, full scale | extracted core | at most 0.03 | 0.0101 | 0.0073 | 0.0045 | tt, 0.020 | % |
+| Net charge of a full-scale pulse with the found trim code | extracted core | at most 0.05 | 0.0077 | 0.0055 | 0.0013 | tt, 0.042 | % |
+| Net charge at codes 5 / 16 with the same trim code | extracted core | at most 2 | 0.0066 / 0.068 | 0.020 / 0.077 | 0.140 / 0.027 | ff_hot, 1.86 | % |
+| Largest voltage across a 1.8 V device, trimmed pulses | extracted core | at most 1.95 | 1.839 | 1.763 | 1.920 | ff_hot, 0.030 | V |
+| Trimmed full-scale net charge at 3 sigma, 1,000 channels | model | at most 0.1 | 0.028 | 0.025 | 0.033 | ff_hot, 0.067 | % |
 | Sequencer routing, DRC and antenna violations | routed | 0 | 0 | | | | |
-| Sequencer setup / hold slack, slow and fast Liberty with a 5% derate | routed | at least 0 | 573.8 / 0.282 | | | fast, 0.282 | ns |
+| Sequencer setup / hold slack, slow and fast Liberty with a 5% derate | routed | at least 0 | 575.7 / 0.285 | | | fast, 0.285 | ns |
 
 The faults of signoff/nonelle.toml are caught at every corner: the OTA tail at 1:10 (recovery), the gap counter
 loaded from duration and the trim driven in the states of the other sign (both by the sequencer bench), and the track switch taken from the copier's own drain, which fails the net
@@ -152,9 +159,8 @@ on the transistors at each corner:
 Each measurement is its own ngspice process, because d_cosim runs only the first analysis of a session, and it
 fires one pair of test pulses, because the transient is noiseless. The bench then fires a full-scale, a code-5 and
 a code-16 pulse with the found code on the electrode. Each is the first pulse of its own process, so it starts
-from the recovery buffer's settled point. The 1.8 V stress is taken over every process. Up to three processes run
-at once, and the three electrode pulses at each nonzero measured code are queued right behind its measurement, so
-they are usually done when the search ends.
+from the recovery buffer's settled point. The 1.8 V stress is taken over every process. The first measurement
+runs beside the step run, and the three electrode pulses run at once after the search.
 
 On silicon the held gate samples noise that moves one pair's d by about six steps, so the tester averages N pairs
 a measurement, with N from the model's noise estimate so that the sigma of d is at most half a step. The model
@@ -163,20 +169,23 @@ systematic d and a 0.008% mismatch draw, because the model itself has no mismatc
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| Trim step / range | 0.0205 / 0.635 | 0.0178 / 0.551 | 0.0234 / 0.726 | % |
-| d at trim 0, bus | 0.109 | 0.062 | 0.155 | % |
+| Trim step / range | 0.0205 / 0.635 | 0.0178 / 0.551 | 0.0234 / 0.725 | % |
+| d at trim 0, bus | 0.110 | 0.062 | 0.155 | % |
 | Code found (trim[5:0]) | 38 | 36 | 39 | |
 | Measurements | 3 | 3 | 2 | |
-| Bus residual, limit 0.03 | 0.0102 | 0.0072 | 0.0044 | % |
-| Full-scale net charge on the electrode, limit 0.05 | 0.0077 | 0.0043 | 0.0013 | % |
-| Code-5 / code-16 net charge, limit 2 | 0.0065 / 0.068 | 0.020 / 0.077 | 0.140 / 0.027 | % |
-| Largest voltage across a 1.8 V device, limit 1.95 | 1.844 | 1.762 | 1.926 | V |
-| ngspice CPU time of the bench | 360 | 376 | 211 | s |
-| Wall time of the bench | 176 | 179 | 114 | s |
+| Bus residual, limit 0.03 | 0.0101 | 0.0073 | 0.0045 | % |
+| Full-scale net charge on the electrode, limit 0.05 | +0.0077 | +0.0055 | +0.0013 | % |
+| Code-5 / code-16 net charge, limit 2 | 0.0066 / 0.068 | 0.020 / 0.077 | 0.140 / 0.027 | % |
+| Largest voltage across a 1.8 V device, limit 1.95 | 1.839 | 1.763 | 1.920 | V |
+| Model, trimmed net charge at 3 sigma, limit 0.1 / pairs N | 0.028 / 138 | 0.025 / 191 | 0.033 / 100 | % / |
 
-These come from `signoff sim signoff/nonelle.toml trim --corner CORNER --samples 0 -j 3`, one corner at a time, with
-the divider, level shifters and test gates schematic. The speculative electrode pulses at a code that the search
-then left cost about 90 s of CPU time at tt and ss_cold, where a third measurement was taken.
+These come from the CI run of commit 065b4cc, with the divider, level shifters and test gates schematic. The net
+charge is positive when the anodic phase carries more. In that run the electrode pulses were still queued behind
+each measurement, and the bench took 611, 656 and 362 s of ngspice analysis time at tt, ss_cold and ff_hot, over
+its 10 CPU minutes at the two corners where a third measurement was taken. The pulses now wait for the found code,
+which leaves the figures as they were (rerun at tt) and takes up to three fewer processes a corner.
+`make trim_temperature` searches at 27 C and fires the found code at 0 C and 70 C, and doc/trim.rst keeps its
+figures.
 
 ## Sequencer flow
 
@@ -211,7 +220,7 @@ Both commands below install the Debian and Python packages that the project uses
 
 `.ci/run` calls `make test`, then prints each bench's CPU time from the run folders and its own elapsed time.
 While designing, `signoff sim signoff/nonelle.toml BENCH --corner tt --samples 0` runs one bench at one corner.
-`make crossings` and `make safe_region` run the sweeps that are too long for CI. After a whole run,
+`make crossings`, `make safe_region` and `make trim_temperature` run the sweeps that are too long for CI. After a whole run,
 `make datasheet RUN_NAME="..."` remakes doc/datasheet.rst and its plots from build/signoff.
 
 The CI run of commit 08aa231 took 25 min 29 s of wall time on 8 cores. The CPU times are ngspice's own analysis
