@@ -2,6 +2,7 @@ import importlib.util
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +19,8 @@ CLOCK = 724.6e-9
 PULSE_CODES = (5, 16, 128, 255)
 RATIO_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 5, 255)
 NOISE_CODES = (5, 255)
+# Decks that need no other deck's result run three at a time, each as its own ngspice process.
+WORKERS = 3
 SWEEP_STEP = 0.4
 RECOVERY_OFFSETS = sorted({sign * value for sign in (-1, 1)
                            for value in (1.0, 0.7, 0.5, 0.3, 0.2, 0.15, 0.1, 0.07, 0.05, 0.03, 0.02, 0.015, 0.01, 0.007)}
@@ -99,13 +102,10 @@ def divider_run(runner, setting):
     return blocks.divider_parameters(ratio_results, IREF, sweep_results)
 
 
-def copy_runs(runner, setting):
-    runs = {}
-    for code in PULSE_CODES:
-        data = f"copy_{code}.txt"
-        runner.run("copy.sp", f"copy_{code}.sp", DATA=data, PARAMS=f".param code={code}")
-        runs[code] = blocks.copy_run(runner.folder / data, setting["vdd"])
-    return runs
+def copy_run(runner, setting, code):
+    data = f"copy_{code}.txt"
+    runner.run("copy.sp", f"copy_{code}.sp", DATA=data, PARAMS=f".param code={code}")
+    return blocks.copy_run(runner.folder / data, setting["vdd"])
 
 
 def noise_run(runner, setting, runs):
@@ -186,14 +186,11 @@ def recovery_run(runner, setting):
     return blocks.recovery_curve(runner.folder / "recovery.txt", windows)
 
 
-def pulse_runs(runner, figures_of):
-    results = {}
-    for code in PULSE_CODES:
-        data = f"pulse_{code}.txt"
-        log = runner.run("pulse.sp", f"pulse_{code}.sp", DATA=data, PARAMS=f".param code={code}")
-        offset = [line.split("=")[1] for line in log.splitlines() if line.startswith("elec_offset_mv")]
-        results[code] = figures_of(runner.folder / data, float(offset[-1]) * 1e-3 if offset else math.nan)
-    return results
+def pulse_run(runner, figures_of, code):
+    data = f"pulse_{code}.txt"
+    log = runner.run("pulse.sp", f"pulse_{code}.sp", DATA=data, PARAMS=f".param code={code}")
+    offset = [line.split("=")[1] for line in log.splitlines() if line.startswith("elec_offset_mv")]
+    return figures_of(runner.folder / data, float(offset[-1]) * 1e-3 if offset else math.nan)
 
 
 def channel_figures(setting):
@@ -260,12 +257,15 @@ def block_figures(parameters, runs, partial):
     return lines
 
 
-def trim_figures(runner, parameters):
+def trim_step_run(runner):
+    log = runner.run(ROOT / "benches" / "trim" / "step.sp", "trim_step.sp")
+    return trim.dac_fractions(spice.results(log))
+
+
+def trim_figures(fractions, parameters):
     """The tester's search on model channels at full scale, with the trim DAC's codes from this
     bench's own run of the trim step deck. The model has no mismatch of its own, so each
     channel's d takes the 0.008% sigma of the extracted runs."""
-    log = runner.run(ROOT / "benches" / "trim" / "step.sp", "trim_step.sp")
-    fractions = trim.dac_fractions(spice.results(log))
     full_scale = net_charge(parameters, 255)
     source = full_scale["anodic"]
     # A sink test pulse carries the cathodic phase noise and the sampled gate noise, a source
@@ -297,13 +297,23 @@ def write_outputs(folder, parameters, result, seconds):
 
 
 def main():
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
     try:
         setting = environment()
         runner = Runner(setting)
-        partial = {"iref": IREF, **divider_run(runner, setting)}
-        runs = copy_runs(runner, setting)
+
+        # The transistor pulses take no model parameter, so they run beside the block runs.
+        copies = {code: pool.submit(copy_run, runner, setting, code) for code in PULSE_CODES}
+        figures_of = channel_figures(setting)
+        pulses = {code: pool.submit(pulse_run, runner, figures_of, code) for code in PULSE_CODES}
+        divider = pool.submit(divider_run, runner, setting)
+        recovery = pool.submit(recovery_run, runner, setting)
+        step = pool.submit(trim_step_run, runner)
+
+        runs = {code: future.result() for code, future in copies.items()}
         hold, sweeps = noise_run(runner, setting, runs)
-        voltage, current = recovery_run(runner, setting)
+        partial = {"iref": IREF, **divider.result()}
+        voltage, current = recovery.result()
         parameters = {
             "corner": setting["corner"],
             "supply": {"vdd": setting["vdd"], "vddh": setting["vddh"], "vmid": setting["vddh"] / 2,
@@ -322,8 +332,7 @@ def main():
         write_parameters(path, parameters)
         parameters = read_parameters(path)
 
-        pulses = pulse_runs(runner, channel_figures(setting))
-        lines = figures(parameters, pulses)
+        lines = figures(parameters, {code: pulses[code].result() for code in PULSE_CODES})
         result = full_scale_drift(parameters)
         write_outputs(runner.folder, parameters, result, runner.seconds)
         lines += [("drift_mv", 1e3 * result["drift"]), ("drift_pulses", len(result["after"])),
@@ -331,11 +340,13 @@ def main():
                   ("net_charge_full_scale_pc", 1e12 * net_charge(parameters, 255)["net"]),
                   ("charge_noise_full_scale_pc", 1e12 * charge_noise(parameters, 255)["total"])]
         lines += block_figures(parameters, runs, partial)
-        lines += trim_figures(runner, parameters)
+        lines += trim_figures(step.result(), parameters)
         lines.append(("cpu_s", sum(runner.seconds.values())))
     except (BenchError, spice.SimulationError, ParameterError, trim.TrimError, ValueError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
 
     broken = [name for name, value in lines if not math.isfinite(value)]
     if broken:
