@@ -145,20 +145,21 @@ ff_hot with the output stage and the recovery OTA extracted, and "every crossing
      - serious
      - The sequencer stores gap 0 as 1, so the interphase always holds one park cycle. The port table says so.
      - Project row gap0_charge (code 5, duration 14, gap 0, at most 2%) at every corner: 0.31 to 0.70% in the CI run
-       of commit 065b4cc.
+       of commit e2717c2.
    * - DR22
      - A code-0 pulse sank 0.14 uA in the cathodic phase and put -6.6 pC into ELEC, from what the copier held
        with no master current.
      - minor
      - At code 0 the sequencer runs the whole timing but closes neither electrode switch nor test gate. The
        copier's held current and its cause are in doc/failures.rst.
-     - Project row code0_charge (at most 0.5 pC) at every corner: 0.023 to 0.033 pC in the CI run of commit 065b4cc.
+     - Project row code0_charge (at most 0.5 pC) at every corner: 0.023 to 0.033 pC in the CI run of commit e2717c2.
    * - DR23
      - The dnl bench took 1,720 of a CI run's 5,450 ngspice CPU seconds, nearly all in gmin stepping.
      - minor
      - The dnl bench steps the code in a gear transient, which gives the DC sweep's currents within 0.002 LSB
        (doc/failures.rst). The trim bench runs up to three processes at once.
-     - The README's CPU table: dnl took 19.6 s a run in the CI run of commit 065b4cc, against 75 to 95 s before.
+     - The README's CPU table. dnl took 19.6 and 17.6 s a run in the CI runs of commits 065b4cc and dc3ea2a, against
+       75 to 95 s before, and 34.2 s in that of e2717c2, which ran more processes than cores. Unmet in that run.
    * - DR24
      - A search on short test pulses read at VMID would null the 3 us copy error, 0.043 to 0.067% away from
        the full pulse's net charge, and leave the trimmed pulse past 0.05% the other way.
@@ -166,14 +167,14 @@ ff_hot with the output stage and the recovery OTA extracted, and "every crossing
      - The tester loads TBUS with a copy of the electrode, held at VMID until the cathodic test phase and left
        as it ends for the anodic test pulse, fires full-length test pulses and integrates each whole phase.
      - Project rows trim_residual and trim_net_charge in the trim bench at every corner: bus residual 0.0045 to 0.0101%, trimmed net charge 0.0013 to 0.0077% in the CI
-       run of commit 065b4cc.
+       run of commit e2717c2.
    * - DR25
      - One pair of pulses decides d no better than about six trim steps on silicon, because each held gate
        samples about 0.12% of charge noise, which the noiseless transient cannot show.
      - serious
      - The tester averages N pulse pairs a measurement, N from the model's noise so that the sigma of d is at
        most half a step. The model runs the search with a noise draw for every test pulse on 1,000 channels.
-     - Project row trim_model at every corner: 0.025 to 0.033% in the CI run of commit 065b4cc.
+     - Project row trim_model at every corner: 0.025 to 0.033% in the CI run of commit e2717c2.
    * - DR26
      - Drawn at 8 um, the trimmed series units of the ladder (8.045 to 8.27 um) would miss LVS, and cut to 8 um
        in the schematic they bring back the 2.7 LSB MSB error.
@@ -190,7 +191,7 @@ ff_hot with the output stage and the recovery OTA extracted, and "every crossing
        computed code and a third only if the residual is over half a step.
      - The README's CPU table, against 10 CPU minutes a corner. The CI run of commit 065b4cc took 611 and 656 s at
        tt and ss_cold, over it, so the electrode pulses now wait for the found code instead of being queued
-       behind each measurement.
+       behind each measurement, and that of e2717c2 took 414, 436 and 347 s.
    * - DR28
      - The trim bits switch at the ladder's input while the ladder runs, where a fast code edge once kicked
        the leg nodes, and a code found at 27 C had no stated result at 0 C and 70 C.
@@ -198,7 +199,7 @@ ff_hot with the output stage and the recovery OTA extracted, and "every crossing
      - The DAC's dump legs return to the ladder's dump terminal, not to VDD (doc/failures.rst). The trim bench
        prints the 1.8 V stress of every trimmed pulse, and the step holds 0.015 to 0.025% with at least 0.45%
        of range at every corner.
-     - Project row trim_lv_stress at every corner (at most 1.920 V in the CI run of commit 065b4cc), the trim
+     - Project row trim_lv_stress at every corner (at most 1.920 V in the CI run of commit e2717c2), the trim
        bench's step and range, and ``make trim_temperature`` in doc/trim.rst.
 
 Held-gate coupling at code 5

@@ -70,7 +70,7 @@ trim[5] = 0, so the copier holds the raised sink.
 
 The datasheet, doc/datasheet.rst, gives every figure at each corner with its plots, and is made by
 doc/make_datasheet.py from a sign-off run's folders. The table below keeps the worst corner's margin to each
-limit. Every figure is from the CI run of commit 065b4cc (`bash .ci/run` on a clean clone), which ran
+limit. Every figure is from the CI run of commit e2717c2 (`bash .ci/run` on a clean clone), which ran
 `signoff run --release` on signoff/nonelle.toml, signoff/output_stage.toml and signoff/recovery_ota.toml and ended
 SIGNOFF PASS on all three. In the rows marked "extracted core" the output stage and the
 recovery OTA are simulated from their capacitance-only extraction, while the divider, level shifters, test gates
@@ -179,9 +179,9 @@ systematic d and a 0.008% mismatch draw, because the model itself has no mismatc
 | Largest voltage across a 1.8 V device, limit 1.95 | 1.839 | 1.763 | 1.920 | V |
 | Model, trimmed net charge at 3 sigma, limit 0.1 / pairs N | 0.028 / 138 | 0.025 / 191 | 0.033 / 100 | % / |
 
-These come from the CI run of commit 065b4cc, with the divider, level shifters and test gates schematic. The net
-charge is positive when the anodic phase carries more. In that run the electrode pulses were still queued behind
-each measurement, and the bench took 611, 656 and 362 s of ngspice analysis time at tt, ss_cold and ff_hot, over
+These come from the CI run of commit e2717c2, with the divider, level shifters and test gates schematic. The net
+charge is positive when the anodic phase carries more. In the CI run of commit 065b4cc the electrode pulses were
+still queued behind each measurement, and the bench took 611, 656 and 362 s of ngspice analysis time at tt, ss_cold and ff_hot, over
 its 10 CPU minutes at the two corners where a third measurement was taken. The pulses now wait for the found code,
 which leaves the figures as they were (rerun at tt) and takes up to three fewer processes a corner.
 `make trim_temperature` searches at 27 C and fires the found code at 0 C and 70 C, and doc/trim.rst keeps its
@@ -223,31 +223,36 @@ While designing, `signoff sim signoff/nonelle.toml BENCH --corner tt --samples 0
 `make crossings`, `make safe_region` and `make trim_temperature` run the sweeps that are too long for CI. After a whole run,
 `make datasheet RUN_NAME="..."` remakes doc/datasheet.rst and its plots from build/signoff.
 
-The CI run of commit 08aa231 took 25 min 29 s of wall time on 8 cores. The CPU times are ngspice's own analysis
-times from that run's folders (the model bench prints the sum over its decks), which leave out netlist parsing, so
-the whole run used somewhat more than the 119.2 CPU minutes that they add up to. The flow bench ran OpenROAD on two
-cores for about 2 minutes of wall time.
+The CI run of commit e2717c2 took 22 min 26 s of wall time on 8 cores, with SIGNOFF PASS under --release on all
+three configurations. The CPU times are ngspice's own analysis times from that run's folders (the model and trim
+benches print the sum over their decks), which leave out netlist parsing, so the whole run used somewhat more than
+the 125.7 CPU minutes that they add up to. The flow bench ran OpenROAD on two cores for about 2 minutes of wall
+time. The model and trim benches run up to three ngspice processes each, so the run had more processes than cores
+for much of its spec check, and the times a run below are higher than the same decks take alone (dnl 13 to 16 s,
+trim 300 to 360 s a corner).
 
 | Bench | What it holds | Runs in a CI run | CPU time, s a run | CPU time, s in all |
 |---|---|---|---|---|
-| channel | Whole channel and sequencer, one 50/10/50 us pulse at full scale | 4 | 95 | 379 |
-| channel_cases | As channel, at codes 5 and 16 and with a code written during GAP | 9 | 80 | 719 |
-| mismatch | Channel without the sequencer, copy and 3 us of each phase | 60 | 20 | 1,191 |
-| compliance | As mismatch, ELEC ramped across the compliance range in each phase | 3 | 63 | 189 |
-| recovery | Channel in idle, ELEC forced 1 V each side of VMID | 3 | 24 | 72 |
-| testbus | Channel with the test gates and the OTA, codes 5 and 255 | 3 | 45 | 136 |
-| ota_loop | OTA loop broken by a Middlebrook probe, tail from the divider | 3 | 1.9 | 6 |
-| dnl | Divider and master, all 256 codes, nominal and 20 seeds | 23 | 95 | 2,180 |
-| power_up | Channel with VDD at 0 while VDDH ramps, then VDD with the reset state | 6 | 22 | 134 |
+| channel | Whole channel and sequencer, one 50/10/50 us pulse at full scale | 4 | 63 | 252 |
+| channel_cases | As channel, at codes 0, 5 and 16, gap 0, and with a code written during GAP | 15 | 78 | 1,168 |
+| mismatch | Channel without the sequencer, copy and 3 us of each phase | 60 | 15 | 905 |
+| compliance | As mismatch, ELEC ramped across the compliance range in each phase | 3 | 84 | 251 |
+| recovery | Channel in idle, ELEC forced 1 V each side of VMID | 3 | 21 | 62 |
+| testbus | Channel with the test gates and the OTA, codes 5 and 255 | 3 | 114 | 343 |
+| ota_loop | OTA loop broken by a Middlebrook probe, tail from the divider | 3 | 2.0 | 6 |
+| dnl | Divider and master, all 256 codes in a transient, nominal and 20 seeds | 23 | 34 | 788 |
+| power_up | Channel with VDD at 0 while VDDH ramps, then VDD with the reset state | 6 | 25 | 152 |
 | divider_headroom | Divider alone at the corner's VDD, into its real loads | 3 | 0.3 | 1 |
-| model | Block decks and four whole-channel pulses, then the model | 3 | 324 | 973 |
+| model | Block decks, four whole-channel pulses and the trim step, then the model | 3 | 438 | 1,315 |
+| trim | Trim step, the search through the bus, three trimmed electrode pulses | 3 | 401 | 1,202 |
 | sequencer, flow | Icarus bench and reset test; OpenROAD flow and timing | 1 each | not measured | |
-| faults | OTA tail (recovery), track switch (channel and model) | 9 | | 1,147 |
-| output_stage_block, recovery_ota_block | Each drawn block alone, extracted | 6 | | 26 |
+| faults | OTA tail (recovery), track switch (channel and model) | 9 | | 1,075 |
+| output_stage_block, recovery_ota_block | Each drawn block alone, extracted | 6 | | 22 |
 
-The dnl sweep took most of the CPU time in that run, because ngspice fell back to gmin stepping at every code of
-its DC sweep. The bench now steps the code in a transient, which gives the same currents within 0.002 LSB and took
-13 to 16 CPU s a run at tt, ss_cold, ff_hot and three mismatch seeds on one machine (doc/failures.rst).
+The spec check took 17 min 14 s and the faults 4 min 23 s. The trim bench took 414, 436 and 347 s at tt, ss_cold
+and ff_hot against its 10 CPU minutes a corner. The dnl bench steps the code in a transient, which gives the DC
+sweep's currents within 0.002 LSB (doc/failures.rst). It took 17.6 s a run in the CI run of commit dc3ea2a and
+34.2 s a run in this one, against a 30 s aim, because this run had more processes than cores while it ran.
 
 ## Notes
 
