@@ -295,3 +295,18 @@ divider's device area against 1%. The dump legs now return to the ladder's dump 
 their current to vdd through the dump cascode. With 0.6/2 switches the DAC is 29.6 um2 (0.97%), the step run is
 unchanged, dnl_nominal at tt moved from 0.0366 to 0.0368 LSB, and all five bits stepped through buffers at ff_hot put
 at most 1.912 V across a 1.8 V device.
+
+Trim bench and CI run over their time budgets
+---------------------------------------------
+
+The trim bench first queued the full-scale, code-5 and code-16 electrode pulses behind each measurement, so that
+they were done if the search stopped there. Where the computed code left just over half a step and a third
+measurement followed (tt and ss_cold), the pulses at the abandoned code were wasted, and the bench took 611 and
+656 s of ngspice analysis time in the CI run of commit 065b4cc, against its 10 CPU minutes a corner. The pulses now
+wait for the found code, which gave 414, 436 and 347 s in the CI run of commit e2717c2 with the same figures. The
+CI run of commit dc3ea2a then took 30 min 20 s, because the model bench ran its twelve decks one after another and
+its fault, rerun at the three corners, took 16 minutes after the spec check. The model bench now runs the decks
+that need no other deck's result three at a time, its figures are unchanged, and the faults took 4 min 23 s. With
+the model and trim benches running three processes each, that run had more processes than cores, and the dnl bench
+took 34.2 CPU s a run against its 30 s aim (17.6 s in the run of dc3ea2a, 13 to 16 s alone). That aim is unmet in
+the last CI run.
