@@ -159,7 +159,8 @@ ff_hot with the output stage and the recovery OTA extracted, and "every crossing
      - The dnl bench steps the code in a gear transient, which gives the DC sweep's currents within 0.002 LSB
        (doc/failures.rst). The trim bench runs up to three processes at once.
      - The README's CPU table. dnl took 19.6 and 17.6 s a run in the CI runs of commits 065b4cc and dc3ea2a, against
-       75 to 95 s before, and 34.2 s in that of e2717c2, which ran more processes than cores. Unmet in that run.
+       75 to 95 s before, 34.2 s in that of e2717c2, which ran more processes than cores, and 28.4 s in
+       that of 9a5ba11.
    * - DR24
      - A search on short test pulses read at VMID would null the 3 us copy error, 0.043 to 0.067% away from
        the full pulse's net charge, and leave the trimmed pulse past 0.05% the other way.

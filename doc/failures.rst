@@ -308,5 +308,5 @@ CI run of commit dc3ea2a then took 30 min 20 s, because the model bench ran its 
 its fault, rerun at the three corners, took 16 minutes after the spec check. The model bench now runs the decks
 that need no other deck's result three at a time, its figures are unchanged, and the faults took 4 min 23 s. With
 the model and trim benches running three processes each, that run had more processes than cores, and the dnl bench
-took 34.2 CPU s a run against its 30 s aim (17.6 s in the run of dc3ea2a, 13 to 16 s alone). That aim is unmet in
-the last CI run.
+took 34.2 CPU s a run against its 30 s aim (17.6 s in the run of dc3ea2a, 13 to 16 s alone). In the CI run of
+commit 9a5ba11 it took 28.4 s a run, so the aim holds with little margin under CI's load.

@@ -252,7 +252,9 @@ trim 300 to 360 s a corner).
 The spec check took 17 min 14 s and the faults 4 min 23 s. The trim bench took 414, 436 and 347 s at tt, ss_cold
 and ff_hot against its 10 CPU minutes a corner. The dnl bench steps the code in a transient, which gives the DC
 sweep's currents within 0.002 LSB (doc/failures.rst). It took 17.6 s a run in the CI run of commit dc3ea2a and
-34.2 s a run in this one, against a 30 s aim, because this run had more processes than cores while it ran.
+34.2 s a run in this one, against a 30 s aim, because this run had more processes than cores while it ran. A
+later CI run of commit 9a5ba11, which changed only documents, gave the same figures in 17 min 30 s, with dnl at
+28.4 s a run, trim at 280 s a corner and 97.7 CPU minutes in all.
 
 ## Notes
 
