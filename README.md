@@ -59,7 +59,7 @@ pictures in doc/ are made from the built GDS by layout/snapshot.py.
 | ELEC | inout | VDDH | Electrode |
 | TBUS | inout | VDDH | Analog test bus |
 | clk, rst_n | input | VDD | 1.38 MHz clock, asynchronous reset (active low), held low while the supplies come up |
-| fire | input | VDD | Starts one pulse, ignored while busy |
+| fire | input | VDD | Sampled on clk. A pulse starts at a clock edge in IDLE at which fire is high and was low at the edge before. A fire that rises before the first edge after rst_n rises, or while busy, starts nothing until it falls and rises again. |
 | amplitude[7:0] | input | VDD | Code, LSB 0.996 uA at the electrode |
 | duration[8:0], gap[8:0] | input | VDD | Phase and interphase lengths in clock cycles (69 and 14 for the 50/10/50 us pulse). Gap 0 runs exactly as gap 1, so park always holds the output nodes at VMID for one cycle before the anodic edge. Duration 0 is ignored. |
 | test_enable, test_polarity | input | VDD | Route the selected polarity to TBUS |
