@@ -1,4 +1,4 @@
-one full-scale biphasic pulse of the whole extracted channel under sequencer control
+one biphasic pulse of the whole extracted channel under sequencer control, full scale unless amp is set
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 vddh=5.0
 .include cells/channel.spice

@@ -39,8 +39,8 @@ rhi hi_drive hi {rdrive}
 rlo lo_drive lo {rdrive}
 
 * DIVIDER
-* Trim code 0, DAC enabled, recovery tail off, as in a pulse.
-xdiv iref iout ibp ibn iota bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 lo lo lo lo lo hi lo vdd vddh 0 divider
+* Trim code 0, DAC enabled, recovery tail on, as in the channel.
+xdiv iref iout ibp ibn iota bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 lo lo lo lo lo hi hi vdd vddh 0 divider
 
 * TERMINAL LOADS
 * In the channel iout feeds the master's input diode, whose gate sits 0.84 to
@@ -48,8 +48,7 @@ xdiv iref iout ibp ibn iota bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 lo lo lo lo 
 * The output cascode holds the ladder terminal against that spread, so one
 * level at the MSB-step value stands in for the diode and leaves the divider's
 * own linearity. ibp and ibn feed the output stage's 2/4 PMOS diodes, 1.53 V
-* below VDDH at tt, and iota the recovery OTA's tail node near 1.2 V, which
-* carries nothing while recovery_enable is low.
+* below VDDH at tt, and iota the recovery OTA's tail node near 1.2 V.
 vout master iout 0
 vmaster master 0 {vddh-1.09}
 vibp ibp_load ibp 0

@@ -4,8 +4,8 @@ ladder copy headroom and full scale of the divider at the corner's supply
 .include benches/fixture.spice
 
 * CONTROLS
-* WAKE: the divider runs at full scale into the master input, the recovery tail is
-* off and every output-stage switch is open with the copier gate reset.
+* The divider runs at full scale into the master input with the recovery tail on, as in
+* every state. The output stage's switches leave the copier gate reset.
 .param code_high=1
 vhi hi 0 {vdd}
 vlo lo 0 0
@@ -13,7 +13,7 @@ vhh hh 0 {vddh}
 vcode code 0 {vdd*code_high}
 
 * DIVIDER
-xdiv iref iout ibp ibn iota code code code code code code code code lo lo lo lo lo hi lo vdd vddh 0 divider
+xdiv iref iout ibp ibn iota code code code code code code code code lo lo lo lo lo hi hi vdd vddh 0 divider
 
 * LOADS
 * The real master input, cascode bias diodes and recovery tail. vout reads the

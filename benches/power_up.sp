@@ -36,7 +36,7 @@ vlow low_d 0 0
 xchan iref vmid elec tbus low recovery_enable low low low low low low low low low low low low low
 + low low sink_reset low low low low low low vdd vddh 0 channel
 
-.csparam tstop={tstop} ramp={ramp}
+.csparam tstop={tstop} ramp={ramp} tvdd={tvdd}
 
 .control
 set num_threads=1
@@ -44,7 +44,7 @@ save i(vsense) v(vddh) v(xchan.copy_h) v(xchan.copy_hb) v(xchan.track_h) v(xchan
 + v(xchan.source_enable_h) v(xchan.source_enable_hb) v(xchan.cathodic_h) v(xchan.cathodic_hb)
 + v(xchan.anodic_h) v(xchan.anodic_hb) v(xchan.cathodic_bus_h) v(xchan.cathodic_bus_hb)
 + v(xchan.anodic_bus_h) v(xchan.anodic_bus_hb) v(xchan.park_h) v(xchan.park_hb)
-+ v(xchan.sink_reset_h) v(xchan.sink_reset_hb)
++ v(xchan.sink_reset_h) v(xchan.sink_reset_hb) v(xchan.recovery_h) v(xchan.recovery_hb)
 let step = tstop/4000
 
 foreach iref 1 0
@@ -93,6 +93,13 @@ foreach iref 1 0
     let complement = v(vddh) - v(xchan.sink_reset_h)
     let drive = (drive gt complement)*drive + (drive le complement)*complement
     let drive = drive*(time ge ramp)
+
+* The recovery switch closes in reset once VDD is up, so only the time without VDD counts for it.
+    let recovery_drive = v(xchan.recovery_h)
+    let complement = v(vddh) - v(xchan.recovery_hb)
+    let recovery_drive = (recovery_drive gt complement)*recovery_drive + (recovery_drive le complement)*complement
+    let recovery_drive = recovery_drive*(time ge ramp)*(time lt tvdd)
+    let drive = (drive gt recovery_drive)*drive + (drive le recovery_drive)*recovery_drive
     let switch_drive_v = vecmax(drive)
     print switch_drive_v
     echo "case iref_on $iref tbus_high $bus: $&powerup_charge_nc nC, $&switch_drive_v V"

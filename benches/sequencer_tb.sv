@@ -155,7 +155,7 @@ module sequencer_tb;
   function automatic bit [6:0] phase_controls(phase_t phase);
     case (phase)
       P_IDLE:     return 7'b0010001;
-      P_WAKE:     return 7'b1100001;
+      P_WAKE:     return 7'b1101110;
       P_COPY:     return 7'b1101110;
       P_HOLD:     return 7'b1101100;
       P_CATHODIC: return 7'b1100000;

@@ -40,10 +40,12 @@ xls_anodic anodic_buf anodic_h anodic_hb vdd vddh vss level_shifter
 xls_cathodic_bus cathodic_bus_buf cathodic_bus_h cathodic_bus_hb vdd vddh vss level_shifter
 xls_anodic_bus anodic_bus_buf anodic_bus_h anodic_bus_hb vdd vddh vss level_shifter
 xls_park park_buf park_h park_hb vdd vddh vss level_shifter
+xls_recovery recovery_enable_buf recovery_h recovery_hb vdd vddh vss level_shifter
 
 * DIVIDER
+* The recovery tail runs at all times, so its enable is tied to VDD.
 xdiv iref iin ibp ibn ota_tail code7_buf code6_buf code5_buf code4_buf code3_buf code2_buf code1_buf code0_buf
-+ trim_bits4_buf trim_bits3_buf trim_bits2_buf trim_bits1_buf trim_bits0_buf dac_enable_buf recovery_enable_buf vdd vddh vss divider
++ trim_bits4_buf trim_bits3_buf trim_bits2_buf trim_bits1_buf trim_bits0_buf dac_enable_buf vdd vdd vddh vss divider
 
 * OUTPUT STAGE
 xout iin ibp ibn psrc nsnk elec source_enable_h source_enable_hb copy_h copy_hb track_h track_hb
@@ -54,7 +56,11 @@ xtb_cathodic nsnk tbus cathodic_bus_h cathodic_bus_hb vddh vss tgate
 xtb_anodic psrc tbus anodic_bus_h anodic_bus_hb vddh vss tgate
 
 * RECOVERY BUFFER
-xota vmid elec elec ota_tail vddh vss recovery_ota
+* The OTA stays biased through the pulse and recovery_enable closes its switch onto ELEC between
+* pulses. An OTA that started from cold at the anodic edge drew its tail current from ELEC for
+* about 0.5 us while its mirror gate came down.
+xota vmid ota_out ota_out ota_tail vddh vss recovery_ota
+xsw_recovery ota_out elec recovery_h recovery_hb vddh vss tgate
 
 * ESTIMATED WIRE LOADS
 * Lengths taken from a 250 um by 200 um floor plan at about 0.1 fF/um.
@@ -100,10 +106,13 @@ cw_anodic_bus_h anodic_bus_h vss 20f
 cw_anodic_bus_hb anodic_bus_hb vss 20f
 cw_park_h park_h vss 20f
 cw_park_hb park_hb vss 20f
+cw_recovery_h recovery_h vss 20f
+cw_recovery_hb recovery_hb vss 20f
 cw_iin iin vss 30f
 cw_ibp ibp vss 20f
 cw_ibn ibn vss 20f
 cw_tail ota_tail vss 20f
+cw_ota_out ota_out vss 20f
 cw_psrc psrc vss 40f
 cw_nsnk nsnk vss 40f
 cw_elec elec vss 60f

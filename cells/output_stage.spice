@@ -32,6 +32,12 @@ xco9 pdrv ibp psm vddh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=4 ad=8.7 as=13.0
 * diode, which sits one Vdsat plus margin below the cascode gate voltage.
 xbp ibp ibp vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* MASTER CASCODE BIAS DECOUPLING
+* pdrv falls from VDDH to VMID at the start of GAP and pulls ibp down through the ten cascodes by
+* up to 1.5 V. The master gate then overshot and a code-1 anodic phase after a one-cycle gap took
+* 1.8 us to settle at ff_hot. About 1 pF of gate to VDDH holds that to about 110 ns.
+xcbp vddh ibp vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=96 l=4 nf=20 ad=13.92 as=16.82 pd=101.8 ps=123.0
+
 * SOURCE ENABLE
 * Wide so its drop stays under 30 mV at 254 uA.
 xsen psrc source_enable_b pdrv vddh sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
@@ -45,9 +51,19 @@ xcc ncc vcasn nsc vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=24 ad=34.8 as=37
 * HIGH-VOLTAGE CASCODE
 * With ELEC near VDDH the copier cascode alone would see 4 V, where impact
 * ionisation adds 2% to the drain current. This device takes the top of it.
-* Its gate shares the master cascode bias, VDDH - 1.5 V, because a gate on
+* Its gate sits at the master cascode bias level, VDDH - 1.5 V, because a gate on
 * VMID held the copy diode below the copier's Vgs at ss_cold.
-xhv nsnk ibp ncc vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
+xhv nsnk vhv ncc vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
+
+* HIGH-VOLTAGE CASCODE BIAS
+* A diode of its own, not ibp. pdrv swings 4 V at each source edge and kicks ibp
+* through the master cascodes, which took about 2 us to recover and drew about
+* 0.35 uA from ELEC through this gate at code 5. The diode is xbp at three times
+* the width and current, so vhv sits at ibp's level and recovers in about 10 ns.
+* The sink below it copies the vcasn replica stack.
+xbh vhv vhv vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=3 as=3 pd=13 ps=13
+xbh3 vhv vcasn nbh vss sky130_fd_pr__nfet_g5v0d10v5 w=7.2 l=1 ad=3.6 as=3.6 pd=15.4 ps=15.4
+xbh4 nbh vcasn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=2 ad=0.6 as=0.6 pd=3.4 ps=3.4
 
 * HOLD CAPACITOR
 * About 3.3 pF keeps the sampled-charge error near 0.3% and the droop negligible.

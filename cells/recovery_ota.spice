@@ -24,4 +24,10 @@ xm4b out mirror vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 
 xdp1 vddh vddh vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdp2 vddh vddh vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* OUTPUT CAPACITOR
+* Between pulses out is on ELEC through the electrode switch. During a pulse the switch is open
+* and the buffer drives only its own node, where this unit keeps the phase margin above 70
+* degrees. It is the output stage's 20 x 20 um hold unit.
+xcout out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
 .ends recovery_ota

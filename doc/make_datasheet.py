@@ -53,11 +53,14 @@ CHARACTERISTICS = [
     ("Source against sink mismatch, sigma of 20 seeds", "polarity_sigma", None),
     ("Compliance deviation, cathodic, ELEC 0.5 V to VDDH - 0.5 V", "compliance", 0),
     ("Compliance deviation, anodic, ELEC 0.5 V to VDDH - 0.5 V", "compliance", 1),
-    ("Settling to 5%, worst of the four phase edges", "settling", None),
+    ("Settling to 5%, worst of the four phase edges, full scale", "settling", None),
+    ("Settling to 5%, worst of the four phase edges, code 5", "settling_code5", None),
+    ("Settling to 5%, worst of the four phase edges, code 1", "settling_code1", None),
     ("Recovery current, ELEC at VMID - 1 V", "recovery", 0),
     ("Recovery current, ELEC at VMID + 1 V", "recovery", 1),
     ("Recovery buffer phase margin, electrode load", "ota_stability", 0),
     ("Recovery buffer phase margin, ELEC open", "ota_stability", 1),
+    ("Recovery buffer phase margin, its switch open", "ota_stability", 2),
     ("Test-bus against electrode current, codes 5 and 255", "test_bus", None),
     ("DNL, nominal devices", "dnl_nominal", None),
     ("Electrode offset from VMID at fire", "electrode_start", None),
@@ -870,7 +873,7 @@ def supply_figures(time, columns, vdd):
     }
 
 
-SHIFTERS = 9
+SHIFTERS = 10
 
 # Branches that the block benches measure at tt: bench, printed figure, scale to uA
 BRANCHES = (
@@ -878,7 +881,7 @@ BRANCHES = (
     ("Cascode bias sinks, ibp and ibn", "divider_block", "bias_sinks_ua", 1.0),
     ("Divider from VDDH: bias mirror, replicas and ladder-gate follower", "divider_block", "vddh_ua", 1.0),
     ("Divider from VDD, less IREF: dump, drivers and enable", "divider_block", "vdd_ua", 1.0),
-    ("Level shifters, nine VDD sense branches", "level_shifter_block", "vddh_static_na", SHIFTERS * 1e-3),
+    ("Level shifters, ten VDD sense branches", "level_shifter_block", "vddh_static_na", SHIFTERS * 1e-3),
 )
 
 
@@ -1188,7 +1191,7 @@ def write_datasheet(args):
                                               folders)
     text.append(
         "The branches below come from the block benches at tt (the divider alone at code 255 into fixed "
-        "terminal levels, and one level shifter at rest, taken nine times), because the extracted blocks no "
+        f"terminal levels, and one level shifter at rest, taken {SHIFTERS} times), because the extracted blocks no "
         "longer name their devices. The last line is what is left of both supplies' current in the inner part "
         "of the channel's full-scale cathodic phase, where no stimulus flows from either supply.\n")
     branch_lines = [[label, fixed(value * 1e6, 2)] for label, value in branches]
@@ -1212,7 +1215,7 @@ def write_datasheet(args):
     text.append(section("Area"))
     area_lines = [[cell, f"{areas[cell]:,.0f}", area_sources[cell]] for cell in sorted(areas)]
     text.append(list_table(["Block", "Area (um2)", "Source"], area_lines, [20, 15, 65]))
-    text.append(f"The channel, with its nine level shifters, two test gates and 24 interface buffers, covers "
+    text.append(f"The channel, with its {SHIFTERS} level shifters, three transmission gates and 24 interface buffers, covers "
                 f"{areas['channel']:,.0f} um2 against its 50,000 um2 target for a 400 um electrode pitch. Each "
                 "area is the lvs figure of the block's own configuration, the bounding box of its layout.\n")
     text.append(figure_block(layout_name, "The drawn channel and blocks, from doc/channel.png and the blocks' "

@@ -72,8 +72,7 @@ proc via1 {x y} { centred_box $x $y 0.26; sky130::via1_draw }
 proc via2 {x y} { centred_box $x $y 0.28; sky130::via2_draw }
 proc via3 {x y} { centred_box $x $y 0.32; sky130::via3_draw }
 
-# metal1 up to metal3, and up to metal4
-proc stack13 {x y} { via1 $x $y; via2 $x $y }
+# metal1 up to metal4
 proc stack14 {x y} {
     via1 $x $y; via2 $x $y; via3 $x $y
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.32}] [expr {$x + 0.2}] [expr {$y + 0.32}]
@@ -139,7 +138,9 @@ set status [catch {
 # divider stands east of the stage with its outputs towards it, and the level
 # shifters above the divider, turned upside down so that their outputs face
 # north, from where the controls run west above the stage and drop into it.
-# The buffer row runs along the north edge under the control pins.
+# The recovery switch sits beside the OTA at the foot of the ELEC riser, with
+# the test-bus gates east of it, and its shifter closes the row at its east
+# end. The buffer row runs along the north edge under the control pins.
 set stage_y 26.5
 set divider_x 123.0
 set shifter_y 111.0
@@ -149,10 +150,12 @@ set shifter_pitch 16.0
 block xout output_stage 0 $stage_y 90
 block xota recovery_ota 1.0 1.0 90
 block xdiv divider $divider_x 0 0
-block xtb_anodic tgate 52.0 2.0 0
-block xtb_cathodic tgate 66.0 2.0 0
+block xsw_recovery tgate 52.0 2.0 0
+block xtb_anodic tgate 66.0 2.0 0
+block xtb_cathodic tgate 80.0 2.0 0
 
-set shifter_order {cathodic_bus anodic_bus sink_reset track park copy cathodic anodic source_enable}
+set shifter_order {cathodic_bus anodic_bus sink_reset track park copy cathodic anodic source_enable recovery}
+set shifter_inputs [dict create recovery recovery_enable] ;# where the input net is not the shifter's name
 set index 0
 foreach name $shifter_order {
     block xls_$name level_shifter [expr {$shifter_x0 + $index * $shifter_pitch}] $shifter_y v
@@ -165,7 +168,7 @@ set stage_right [at_x xout 0 111.5]
 set divider_top [expr {[dict get $placed xdiv height]}]
 set divider_inputs {}
 foreach pin {code7 code6 code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0
-        dac_enable recovery_enable} {
+        dac_enable} {
     lappend divider_inputs [string map {trim trim_bits} $pin] [at_x xdiv [divider_pin $pin x] 0]
 }
 set control_track0 [expr {$stage_top + 2.0}]
@@ -177,7 +180,6 @@ set channel_top [expr {$row_y + 2.72 + 1.0}]
 set y_vss_link 21.75
 set y_vddh_link 24.05
 set y_iota 25.8
-set bus_tracks_south {20.4 19.6 18.8 18.0}
 
 # gap between the stage and the divider
 set x_vddh_spine 113.85
@@ -224,35 +226,45 @@ foreach dx {-0.4 0.4} { via3 [expr {$x_vmid + $dx}] $y_vmid_riser }
 label_port vmid m4 [expr {$x_vmid - 0.75}] 0 [expr {$x_vmid + 0.75}] 1.0 2
 
 # RECOVERY OTA
-# inp on vmid, inn and out on the electrode, tail from the divider
+# inp on vmid, tail from the divider. inn and out join as ota_out, which
+# reaches the electrode only through the recovery switch. The output
+# capacitor covers the pair on metal3, and no other metal3 may come within
+# 1.34 um of it, so inp climbs to metal3 outside the ring and inn joins out
+# on metal2 under the capacitor.
 set inp_points {}
 foreach x {3.2 4.0} {
     lassign [at xota $x 11.2] xv yv
-    stack13 $xv $yv
+    via1 $xv $yv
+    via2 [at_x xota $x 12.6] $yv
     lappend inp_points $yv
 }
-set x_inp [at_x xota 4.0 11.2]
+lassign [at xota 4.2 11.0] x1 y1
+lassign [at xota 3.0 12.85] x2 y2
+rect m2 $x1 $y1 $x2 $y2
+set x_inp [at_x xota 4.0 12.6]
 set y_inp [expr {([lindex $inp_points 0] + [lindex $inp_points 1]) / 2.0}]
 vwire m3 $x_inp [expr {$y_inp - 0.6}] [expr {$y_inp + 0.6}] 0.4
 hwire m3 [expr {$x_inp - 0.2}] [expr {$x_vmid + 0.6}] $y_inp 0.5
 foreach dx {-0.4 0.4} { via3 [expr {$x_vmid + $dx}] $y_inp }
 
-set inn_points {}
-foreach x {7.0 10.0} {
-    lassign [at xota $x -11.2] xv yv
-    stack13 $xv $yv
-    lappend inn_points $yv
-}
-set x_inn [at_x xota 7.0 -11.2]
-vwire m3 $x_inn [lindex $inn_points 1] [lindex $inn_points 0] 0.4
-set y_inn [expr {([lindex $inn_points 0] + [lindex $inn_points 1]) / 2.0}]
-hwire m3 [expr {$x_inn - 0.2}] [expr {$x_elec + 0.6}] $y_inn 0.5
-foreach dx {-0.4 0.4} { via3 [expr {$x_elec + $dx}] $y_inn }
+lassign [at xota 10.0 -11.2] x_inn y_inn
+lassign [at xota 18.5 0] x_join y_join
+via1 $x_inn $y_inn
+vwire m2 $x_inn [expr {$y_join - 0.2}] [expr {$y_inn + 0.2}] 0.4
+hwire m2 [expr {$x_inn - 0.2}] [expr {$x_join + 0.2}] $y_join 0.4
+vwire m2 $x_join [expr {$y_join - 0.2}] [at_y xota 16.5 0] 0.4
 
+# out east on metal3 past the ELEC riser, then round the west side of the
+# switch into its a pin
 set y_out [at_y xota 16.495 20.0]
 foreach y {20.0 22.0} { via2 [at_x xota 16.495 $y] $y_out }
-hwire m3 [expr {[at_x xota 16.495 20.0] - 0.2}] [expr {$x_elec + 0.6}] $y_out 0.5
-foreach dx {-0.4 0.4} { via3 [expr {$x_elec + $dx}] $y_out }
+set x_ota_out [expr {[at_x xsw_recovery 0 0] - 0.8}]
+set y_ota_out [expr {[at_y xsw_recovery 0 14.4] + 0.7}]
+set x_switch_a [at_x xsw_recovery 5.5 14.4]
+hwire m3 [expr {[at_x xota 16.495 20.0] - 0.2}] [expr {$x_ota_out + 0.2}] $y_out 0.5
+vwire m3 $x_ota_out [expr {$y_out - 0.25}] [expr {$y_ota_out + 0.25}] 0.4
+hwire m3 [expr {$x_ota_out - 0.2}] [expr {$x_switch_a + 0.2}] $y_ota_out 0.5
+vwire m3 $x_switch_a [at_y xsw_recovery 5.5 14.0] [expr {$y_ota_out + 0.25}] 0.4
 
 set x_tail [at_x xota -4.25 -4.0]
 vwire m2 $x_tail [at_y xota -4.25 -4.0] [expr {$y_iota + 0.15}] 0.5
@@ -264,9 +276,19 @@ set x_ota_vddh [at_x xota 2.0 33.15]
 foreach x {2.0 8.0 14.0} { via1 $x_ota_vddh [at_y xota $x 33.15] }
 vwire m2 $x_ota_vddh [expr {[at_y xota 14.0 33.15] - 0.3}] [expr {$y_vddh_link + 0.75}] 0.6
 
+# RECOVERY SWITCH
+# b runs west along the south edge on metal3 into the ELEC riser.
+set x_switch_b [at_x xsw_recovery 5.5 0]
+set y_switch_b [at_y xsw_recovery 5.5 0]
+vwire m2 $x_switch_b [expr {$y_switch_b - 0.1}] [expr {$y_switch_b + 0.3}] 0.4
+vwire m2 $x_switch_b 0.3 $y_switch_b 1.0
+foreach dx {-0.25 0.25} { via2 [expr {$x_switch_b + $dx}] 0.8 }
+hwire m3 [expr {$x_elec - 0.75}] [expr {$x_switch_b + 0.5}] 0.8 1.0
+foreach dx {-0.4 0.4} { via3 [expr {$x_elec + $dx}] 0.8 }
+
 # TEST-BUS GATES
-# a drops from the stage's psrc and nsnk risers, b joins the TBUS strap
-# along the south edge, and both gates take their rails from metal4 risers.
+# a drops from the stage's psrc and nsnk risers and b joins the TBUS strap
+# along the south edge.
 foreach {gate riser} {xtb_anodic 121.0 xtb_cathodic 115.5} {
     set x_a [at_x $gate 5.5 14.4]
     set y_riser [at_y xout $riser 0]
@@ -279,7 +301,10 @@ foreach {gate riser} {xtb_anodic 121.0 xtb_cathodic 115.5} {
     vwire m2 $x_b [expr {$y_b - 0.1}] [expr {$y_b + 0.3}] 0.4
     foreach layer {m2 m3} { vwire $layer $x_b 0.1 $y_b 1.5 }
     foreach dx {-0.4 0.4} { via2 [expr {$x_b + $dx}] 0.8; via3 [expr {$x_b + $dx}] 0.8 }
+}
 
+# gate rails from metal4 risers into the links
+foreach gate {xsw_recovery xtb_anodic xtb_cathodic} {
     foreach {side x_local y_link} [list vss 0.4 $y_vss_link vddh 11.8 $y_vddh_link] {
         set x [at_x $gate $x_local 0]
         foreach y {6.0 9.0} { stack14 $x [at_y $gate 0 $y] }
@@ -378,21 +403,22 @@ vwire m3 $lane_iota [expr {$y_iota - 0.2}] [expr {[at_y xdiv 0 [divider_pin iota
 via2 $lane_iota $y_iota
 via1 $lane_iota $y_iota
 
-# TEST-BUS CONTROLS
-# From the bus shifters west on metal2 to their lanes, down the gap on
-# metal3 and west again under the stage to the gates. In the south the
+# SWITCH CONTROLS
+# From the bus and recovery shifters west on metal2 to their lanes, down the
+# gap on metal3 and west again under the stage to the gates. In the south the
 # farthest gate takes the highest track, so no drop crosses another track.
-set bus_lines [list \
-    anodic_bus out    xtb_anodic   2.6 118.8 \
-    anodic_bus out_b  xtb_anodic   9.0 119.6 \
-    cathodic_bus out  xtb_cathodic 2.6 120.4 \
-    cathodic_bus out_b xtb_cathodic 9.0 121.2]
+set switch_lines [list \
+    anodic_bus out     xtb_anodic   2.6 118.8 20.4 \
+    anodic_bus out_b   xtb_anodic   9.0 119.6 19.6 \
+    cathodic_bus out   xtb_cathodic 2.6 120.4 18.8 \
+    cathodic_bus out_b xtb_cathodic 9.0 121.2 18.0 \
+    recovery out       xsw_recovery 2.6 122.0 22.0 \
+    recovery out_b     xsw_recovery 9.0 122.8 21.2]
 set track_north [expr {$shifter_top + 1.2}]
 set index 0
-foreach {shifter pin gate x_local lane} $bus_lines {
+foreach {shifter pin gate x_local lane y_south} $switch_lines {
     set x_pin [at_x xls_$shifter [expr {$pin eq "out" ? 6.5 : 7.3}] 0]
     set y_north [expr {$track_north + $index * 0.8}]
-    set y_south [lindex $bus_tracks_south $index]
     vwire m3 $x_pin $shifter_top [expr {$y_north + 0.2}] 0.4
     via2 $x_pin $y_north
     hwire m2 $lane $x_pin $y_north 0.4
@@ -455,7 +481,8 @@ proc row_cell {cell x name} {
 set buffers {}
 foreach name $shifter_order {
     set cell [expr {$name eq "sink_reset" ? "inv_2" : "buf_2"}]
-    lappend buffers [list $name $cell [at_x xls_$name 3.3 24.4] shifter]
+    set net [expr {[dict exists $shifter_inputs $name] ? [dict get $shifter_inputs $name] : $name}]
+    lappend buffers [list $net $cell [at_x xls_$name 3.3 24.4] shifter]
 }
 foreach {net x} $divider_inputs {
     lappend buffers [list $net buf_2 $x divider]
@@ -646,6 +673,12 @@ foreach drop $drops {
     rect m3 $x1 [expr {$y_turn - 0.2}] $x2 [expr {$y_turn + 0.2}]
     vwire m3 $target [expr {$divider_top - 0.3}] $y_turn 0.4
 }
+
+# The recovery tail runs at all times, so its enable is strapped to the
+# divider's vdd pin beside it, under the lowest drop track.
+set x_enable [at_x xdiv [divider_pin recovery_enable x] 0]
+set x_vdd_pin [at_x xdiv [divider_pin vdd x] 0]
+rect m3 [expr {$x_enable - 0.2}] [expr {$divider_top - 0.3}] [expr {$x_vdd_pin + 0.2}] [expr {$divider_top + 0.4}]
 
 # VSS from the spine to the row's ground rail
 hwire m2 [expr {$x_vss_spine - 0.5}] [expr {$row_x0 + 1.2}] $row_y 0.6

@@ -373,11 +373,12 @@ gate_bar xbn1 0 0.2
 hwire m1 [expr {[dev xbn1 x] - [dev xbn1 l] / 2.0}] [expr {[dev xbn2 x] + [dev xbn2 l] / 2.0 - 0.02}] \
     [dev xbn1 gate_y] 0.23
 
-# ibp: bias diode, cascode gates of the master and the high-voltage cascode
+# ibp: bias diode and cascode gates of the master
 set x_ibp 90.5
 via1 [dev xbp x] [dev xbp gate_y]
 hwire m2 $x_ibp [dev xbp x] [dev xbp gate_y] 0.4
 via2 $x_ibp [dev xbp gate_y]
+vwire m3 $x_ibp [dev xci gate_y] [dev xbp gate_y] 0.4
 set x_ibp_tap [expr {[strip_x xco9 4] - 0.6}]
 via1 $x_ibp_tap [dev xci gate_y]
 hwire m2 $x_ibp_tap $x_ibp [dev xci gate_y] 0.4
@@ -388,6 +389,33 @@ set x [dev xbn1 x]
 via1 $x [dev xbn1 gate_y]
 vwire m2 $x [dev xbn1 gate_y] [expr {$ring_top + 1.5}] 0.4
 label_port ibn m2 [expr {$x - 0.2}] [expr {$ring_top + 0.9}] [expr {$x + 0.2}] [expr {$ring_top + 1.5}] 3
+
+# HIGH-VOLTAGE CASCODE BIAS DIODE
+# Below xbp, between the cascode row and the source enable. Its source reaches
+# the n-tap strip on metal2, clear of the gate contact.
+mos xbh pfet 6 4 1 95.0 82.0
+set x [strip_x xbh 1]
+via1 $x [strip_y xbh]
+via1 $x $y_tap
+vwire m2 $x [strip_y xbh] $y_tap 0.3
+set x [strip_x xbh 0]
+rect m1 [expr {$x - 0.115}] [diff_top xbh] [expr {$x + 0.115}] [expr {[dev xbh gate_y] + 0.115}]
+gate_bar xbh 0.2 0
+
+# MASTER CASCODE BIAS DECOUPLING
+# The schematic's w=96 nf=8 is drawn as 20 fingers of 4.8 um under the cascode
+# row, because the well has no clear space 12 um high. LVS merges the fingers.
+mos xcbp pfet 4.8 4 20 [dev xci x] 69.2
+# every strip down to the ring
+for {set k 0} {$k <= [dev xcbp nf]} {incr k} {
+    strip_down xcbp $k [lindex $nring 1]
+}
+gate_bar xcbp
+# gate up over the east dummy onto the ibp wire to x_ibp
+set x [dev [lindex $master_c end] x]
+stack13 $x [dev xcbp gate_y]
+via2 $x [dev xci gate_y]
+vwire m3 $x [dev xcbp gate_y] [dev xci gate_y] 0.4
 
 # SOURCE ENABLE AND PMOS STEERING SWITCHES
 mos xsen pfet 10 0.5 8 111.0 $east_n
@@ -461,10 +489,6 @@ foreach x {75.0 97.0} {
     vwire m3 $x $y_low $y_ncc 0.4
 }
 
-# ibp down to the high-voltage cascode gate
-stack13 $x_ibp [dev xhv gate_y]
-vwire m3 $x_ibp [dev xhv gate_y] [dev xbp gate_y] 0.4
-
 # COPIER CASCODE BIAS NMOS
 mos xbn4 nfet $bn4_w $bn4_l $bn4_nf 104.5 $row_copier
 mos xbn3 nfet $bn3_w $bn3_l $bn3_nf 108.5 $row_copier
@@ -491,6 +515,34 @@ via2 $x_vcasn $y_vcasn
 via1 $x_vcasn [strip_y xbn2]
 via2 $x_vcasn [strip_y xbn2]
 vwire m3 $x_vcasn $y_vcasn [strip_y xbn2] 0.4
+
+# HIGH-VOLTAGE CASCODE BIAS SINK
+# A copy of the replica stack east of it, on the same vcasn bar.
+mos xbh4 nfet $bn4_w $bn4_l $bn4_nf 112.5 $row_copier
+mos xbh3 nfet $bn3_w $bn3_l $bn3_nf 116.5 $row_copier
+hwire m1 $x_vcasn_end [expr {[dev xbh3 x] + 0.115}] $y_vcasn 0.23
+gate_bar xbh3
+gate_bar xbh4
+vwire m1 [dev xbh3 x] [dev xbh3 gate_y] $y_vcasn 0.23
+vwire m1 [dev xbh4 x] [dev xbh4 gate_y] $y_vcasn 0.23
+# nbh between the two
+hwire m1 [strip_x xbh4 1] [strip_x xbh3 0] [strip_y xbh4] 0.23
+strip_down xbh4 0 $py1
+
+# vhv west between the two cascode rows, then up past the high-voltage cascode
+# gate to the diode
+set y_vhv 19.0
+set x [strip_x xbh3 1]
+set y [expr {[diff_top xbh3] - 0.4}]
+via1 $x $y
+vwire m2 $x $y $y_vhv 0.4
+hwire m2 $x_ibp $x $y_vhv 0.4
+via2 $x_ibp $y_vhv
+stack13 $x_ibp [dev xhv gate_y]
+via1 [dev xbh x] [dev xbh gate_y]
+hwire m2 $x_ibp [dev xbh x] [dev xbh gate_y] 0.4
+via2 $x_ibp [dev xbh gate_y]
+vwire m3 $x_ibp $y_vhv [dev xbh gate_y] 0.4
 
 # COPY SWITCH AND NMOS STEERING SWITCHES
 mos xscp nfet 5 0.5 2 112.5 $east_p

@@ -38,6 +38,12 @@ proc device {name type w l cx cy} {
     select clear
 }
 
+# square cut centred on x y
+proc cut {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
 # via1 with a metal1 landing pad
 proc via {x y} {
     rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -170,6 +176,33 @@ rect metal2 [expr {$x_out - 0.25}] [expr {$y_out - 0.25}] [expr {$x_out + 0.25}]
 # n+ guard ring in its own n-well, vddh
 ring [expr {$xp - 9.8}] [expr {$yp - 2.5}] [expr {$xp + 9.8}] [expr {[row_y 5] + 2.5}] mvnsd mvnsc
 rect nwell [expr {$xp - 10.2}] [expr {$yp - 2.9}] [expr {$xp + 10.2}] [expr {[row_y 5] + 2.9}]
+
+# OUTPUT CAPACITOR
+# One 20 x 20 um MIM unit over the input pair, between the inp and inn gate
+# bars. Metal3 of any other net must stay 1.34 um from it (capm.11), so the
+# channel reaches both bars on metal2. The bottom plate is vss and ties into
+# the east side of the ring. The top plate leaves north on metal4 and drops
+# onto the out riser between the two rings.
+box values 0um 0um 0um 0um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcout w 20 l 20
+units microns
+select cell xcout
+lassign [box values] x1 y1 x2 y2
+move to [um [expr {2.5 * $npitch - ($x2 - $x1) / 2.0}]] [um [expr {-($y2 - $y1) / 2.0}]]
+select clear
+
+set x_ring_east [expr {5 * $npitch + 2.45}]
+foreach y {-7.0 7.0} {
+    via $x_ring_east $y
+    rect metal3 [expr {$x_ring_east - 0.45}] [expr {$y - 0.3}] [expr {$x_ring_east + 0.25}] [expr {$y + 0.3}]
+    cut via2 $x_ring_east $y 0.28
+}
+
+set y_plate_drop 13.5
+rect metal4 [expr {$x_out - 0.4}] 9.0 [expr {$x_out + 0.4}] [expr {$y_plate_drop + 0.4}]
+rect metal3 [expr {$x_out - 0.3}] [expr {$y_plate_drop - 0.4}] [expr {$x_out + 0.3}] [expr {$y_plate_drop + 0.4}]
+cut via2 $x_out $y_plate_drop 0.28
+cut via3 $x_out $y_plate_drop 0.32
 
 # PORTS
 pin inp metal1 [expr {2 * $npitch}] 11.0 [expr {2 * $npitch}] 11.4 1

@@ -10,7 +10,7 @@ COMPLIANCE = 0.5  # V, the electrode must stay this far inside the rails
 
 
 def recovery_off_time(parameters):
-    """Recovery buffer off from WAKE to the end of ANODIC, as the sequencer holds it (s)."""
+    """Recovery buffer off ELEC from WAKE to the end of ANODIC, as the sequencer holds it (s)."""
     timing = parameters["timing"]
     cycles = (timing["wake_cycles"] + timing["copy_cycles"] + timing["hold_cycles"]
               + 2 * timing["duration_cycles"] + timing["gap_cycles"])

@@ -181,11 +181,14 @@ module sequencer (
       busy            <= state_next != IDLE;
       dac_enable      <= state_next != IDLE;
       recovery_enable <= state_next == IDLE;
-      copy            <= (state_next == COPY) || (state_next == HOLD) || (state_next == GAP);
-      track           <= state_next == COPY;
-      sink_reset      <= (state_next == IDLE) || (state_next == WAKE) || (state_next == ANODIC);
-      source_enable   <= (state_next == COPY) || (state_next == HOLD) || (state_next == GAP)
-                         || (state_next == ANODIC);
+      // The copy already runs in WAKE, so the master output leaves the rail while the divider wakes
+      // and its kick on the master gate has twelve cycles to settle before the gate is held.
+      copy            <= (state_next == WAKE) || (state_next == COPY) || (state_next == HOLD)
+                         || (state_next == GAP);
+      track           <= (state_next == WAKE) || (state_next == COPY);
+      sink_reset      <= (state_next == IDLE) || (state_next == ANODIC);
+      source_enable   <= (state_next == WAKE) || (state_next == COPY) || (state_next == HOLD)
+                         || (state_next == GAP) || (state_next == ANODIC);
       // A code-0 pulse runs its whole timing with the electrode and bus switches open, because the
       // copier gate held with no master current would still sink about 0.14 uA. The decode for a
       // nonzero code comes last, where doc/make_datasheet.py reads it.

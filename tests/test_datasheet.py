@@ -75,7 +75,7 @@ def test_full_scale_rows_give_min_typ_max_of_their_own_phase(tmp_path):
 def test_several_values_of_a_run_give_its_worst(tmp_path):
     _, out = build(tmp_path, CASE / "run")
     text = (out / "datasheet.rst").read_text()
-    assert table_row(text, "Settling to 5%, worst of the four phase edges", 5)[1:4] == ["29.00", "33.00", "90.00"]
+    assert table_row(text, "Settling to 5%, worst of the four phase edges, full scale", 5)[1:4] == ["29.00", "33.00", "90.00"]
     assert table_row(text, "Ladder copy drain above Vdsat", 5)[1:4] == ["374.0", "435.0", "480.0"]
     assert table_row(text, "Charge into ELEC at power-up", 5)[1:4] == ["0.005000", "0.007000", "0.009000"]
 
@@ -128,7 +128,7 @@ def test_supply_branches_come_from_the_block_benches(tmp_path):
     _, out = build(tmp_path, CASE / "run")
     text = (out / "datasheet.rst").read_text()
     assert table_row(text, "Ladder input, drawn through the master", 1) == ["25.28"]
-    assert table_row(text, "Level shifters, nine VDD sense branches", 1) == ["0.75"]
+    assert table_row(text, "Level shifters, ten VDD sense branches", 1) == ["0.84"]
 
 
 def test_no_value_cell_is_empty(tmp_path):
@@ -198,7 +198,7 @@ def test_sequence_table_follows_the_rtl():
     assert table_row(table, "GAP", 9)[4] == "1"
     tracked = [state for state in ("IDLE", "WAKE", "COPY", "HOLD", "CATHODIC", "GAP", "ANODIC")
                if table_row(table, state, 9)[5] == "1"]
-    assert tracked == ["COPY"]
+    assert tracked == ["WAKE", "COPY"]
     assert bus == {"cathodic_bus": ["CATHODIC"], "anodic_bus": ["ANODIC"]}
     assert text[0] == ".. list-table::"
 

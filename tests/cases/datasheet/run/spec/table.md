@@ -38,3 +38,5 @@
 | Net charge of a code-16 pulse on the electrode with the trim code found at full scale | | | % | | | | met on the schematic |
 | Largest voltage across any two terminals of a 1.8 V device over the trimmed pulses | | | V | | | | met on the schematic |
 | Trimmed full-scale net charge at 3 sigma, the tester's search with averaged pairs on 1,000 model channels | | | % | | | | met on the schematic |
+| Settling to 5% after each phase edge, code-5 pulse fired from a long idle | | | ns | | | | met on the schematic |
+| Settling to 5% after each phase edge, code-1 pulse fired from a long idle | | | ns | | | | met on the schematic |
