@@ -20,7 +20,7 @@ ff_hot with the output stage and the recovery OTA extracted, and "every crossing
      - The recovery OTA opposed the stimulus during the pulse. At code 5 it pushed back about 90 nA, and the
        electrode current fell 1.6 to 2.1% below the test-bus current, against the 1% test-bus row.
      - serious
-     - recovery_enable turns the OTA tail off from WAKE to the end of ANODIC.
+     - recovery_enable opens the OTA's switch to ELEC from WAKE to the end of ANODIC.
      - testbus bench with the OTA on ELEC, codes 5 and 255, both polarities, every corner (row test_bus).
    * - DR2
      - The OTA bias came from the divider copy that dac_enable powers down in IDLE, so recovery acted only
@@ -47,7 +47,7 @@ ff_hot with the output stage and the recovery OTA extracted, and "every crossing
      - After a long IDLE the master gate starts near VDDH, and at code 5 a four-cycle copy left the copier 29%
        short.
      - minor
-     - An eight-cycle WAKE state powers the divider and master before COPY.
+     - An eight-cycle WAKE state powers the divider and master ahead of COPY, with the copier already tracking.
      - channel_cases bench at codes 5 and 16 from the idle operating point (rows code5_charge and
        code16_charge, net charge at most 2%).
    * - DR6
@@ -205,6 +205,12 @@ ff_hot with the output stage and the recovery OTA extracted, and "every crossing
        of range at every corner.
      - Project row trim_lv_stress at every corner (at most 1.920 V in the CI run of commit e2717c2), the trim
        bench's step and range, and ``make trim_temperature`` in doc/trim.rst.
+   * - DR30
+     - Settling missed 300 ns at codes 5 and 1. pdrv kicked ibp, which also biased the sink cascode, and the OTA
+       started cold on ELEC.
+     - serious
+     - xhv on its own bias, ibp decoupled, copy from WAKE, OTA behind a switch.
+     - settling_code5, settling_code1
 
 Held-gate coupling at code 5
 ----------------------------

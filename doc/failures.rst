@@ -383,3 +383,43 @@ more CPU on the machine that day (157.1 against 117.6 ngspice CPU minutes). The 
 then 43 s a run, since the extracted divider costs it about twice the schematic's time. The block configurations,
 which had run one after another for 3 to 4 minutes, now run beside signoff/nonelle.toml in `make test`, and the
 CI run of commit f636d3e took 22 min 21 s with the same figures, with dnl at 35.9 s a run.
+
+Settling at low codes
+---------------------
+
+The settling row binds at every code, but the benches judged it at full scale only. channel_cases at codes 5 and 1
+on the extracted blocks (signoff sim at commit 1fa6787) showed two slow edges:
+
+- Cathodic edge, 642 ns at code 5 and ff_hot. When source_enable opens, pdrv rises from VMID to VDDH and lifts ibp
+  through the master cascodes. ibp also biased the sink's high-voltage cascode xhv, which sits in triode with nsnk
+  near VMID, so while the IREF/10 diode pulled ibp back over about 2 us, xhv's gate capacitance drew about 0.35 uA
+  from nsnk and the electrode. xhv now has its own diode (vhv), xbp at three times the width and current, fed from
+  a copy of the vcasn replica stack. The same edge then settled in 21 ns.
+- Anodic off edge, 533 ns at tt and 750 ns at ff_hot at code 1. The recovery OTA started from cold at that edge.
+  Its tail stack in the divider, which had collapsed while off, drew 2 uA for a few ns and still 373 nA at 100 ns,
+  and the mirror gate had floated 0.45 V above its level during the pulse, so the output device conducted nothing
+  until it came down. ELEC gave up 64 fC, up to 220 nA, against the 50 nA band of code 1. The OTA now stays biased
+  and a transmission gate, driven by a tenth level shifter from recovery_enable, connects it to ELEC in IDLE. The
+  edge then settled in 16 ns at tt. With the switch open the OTA drives only its own node, where its phase margin
+  was 56 degrees; 0.3 pF there gave 66 degrees and 0.6 pF 73, and one 0.8 pF MIM unit is drawn.
+
+Code-1 copy once xhv left ibp
+-----------------------------
+
+With xhv on vhv, a code-1 pulse at ff_hot came out with its sink 11% low (0.898 against 1.010 uA). At the first
+COPY edge pdrv falls about 4 V as its charge shares into the reset held gate. Without xhv's gate, ibp was lighter
+and swung further, and the master gate ended its kick 41 mV high. At code 1 the divider pulls it back at only
+0.1 uA, so it was still 2.5 mV high when the track switch opened. The copy now runs from the first WAKE cycle, so
+that edge comes while the divider wakes and the gate has twelve cycles to settle. The code-1 net charge at ff_hot
+went back to 2.0% (2.1% before either change), and to 0.45% at tt.
+
+Code-1 anodic edge after a one-cycle gap
+----------------------------------------
+
+At the start of GAP pdrv falls from VDDH to VMID and pulled the lighter ibp down by 1.46 V. The master gate
+overshot, and after a one-cycle gap (gap 0 or 1) the code-1 anodic phase started at about half its current and took
+1.8 us to settle at ff_hot (981 ns before xhv left ibp), with 7.0% net charge. An ideal capacitor from ibp to VDDH
+was tried at 0.4, 0.7, 1, 1.5 and 3 pF, which gave 769, 132, 33, 75 and 365 ns on that edge at ff_hot. The output
+stage now carries a 1 pF PMOS gate capacitor on ibp (xcbp), and the drawn stage settles that pulse in 109 ns at
+ff_hot with 3.1% net charge. The net charge of a code-1 pulse after a one-cycle gap is no row of the
+specification, and it stays above 2% at ff_hot.

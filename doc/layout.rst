@@ -12,8 +12,8 @@ without its estimated wire loads.
 Floor plan
 ----------
 
-The channel is 267.0 um wide and 170.6 um high, 45,556 um2 against the 50,000 um2 target, and fits the 400 um
-electrode pitch with 133 um to spare. ELEC, TBUS and VMID leave on the south edge, and the 24 1.8 V controls of the
+The channel is 283.0 um wide and 170.6 um high, 48,285 um2 against the 50,000 um2 target, and fits the 400 um
+electrode pitch with 117 um to spare. ELEC, TBUS and VMID leave on the south edge, and the 24 1.8 V controls of the
 sequencer, VDD, IREF and VDDH enter on the north edge. Places are the lower-left corners in channel coordinates.
 
 .. list-table::
@@ -34,8 +34,13 @@ sequencer, VDD, IREF and VDDH enter on the north edge. Places are the lower-left
      - turned like the output stage
      - 46.9 x 24.4
      - 1,143
+   * - tgate, recovery switch
+     - (52, 2), beside the OTA and the ELEC riser
+     - as drawn
+     - 12.2 x 14.4
+     - 176
    * - tgate, anodic and cathodic bus
-     - (52, 2) and (66, 2), beside the steering switches
+     - (66, 2) and (80, 2), under the stage's psrc and nsnk risers
      - as drawn
      - 12.2 x 14.4 each
      - 176 each
@@ -44,7 +49,7 @@ sequencer, VDD, IREF and VDDH enter on the north edge. Places are the lower-left
      - as drawn, outputs west
      - 131.5 x 98.0
      - 12,887
-   * - level_shifter, nine
+   * - level_shifter, ten
      - 123 + 16 k across, 111 up
      - flipped north to south, outputs down
      - 16.0 x 24.4 each
@@ -75,7 +80,7 @@ Blocks
   from the 1.8 V devices, and the two terminal capacitors lie over the ladder array.
 - Level shifter. The 1.8 V inverter has its own tap ring, the latch, output and sense NMOS share one substrate
   ring, and the VDDH PMOS (with the two 0.42/20 sense loads turned upright) share one n-well. The rails run across
-  the cell, so nine cells abut into one row.
+  the cell, so ten cells abut into one row.
 - Test gate. The 20/0.5 NMOS and 40/0.5 PMOS use the 10 um fingers of the output stage's steering switches.
 
 Coupling onto the held gate
@@ -116,8 +121,8 @@ for li1 or licon, which carry only the share of one finger here.
 
 The full-scale path carries 254 uA from the source or into the sink, and the VDDH strap and the sink return also
 carry the master's 25.5 uA, so 0.28 mA at most. At the longest legal duty (duration and gap 511 cycles, fired
-again from the first IDLE cycle) the master conducts in COPY, HOLD, GAP and ANODIC, 66% of the time, and each
-steering path 49%. We sized every wire for 0.28 mA with no credit for duty:
+again from the first IDLE cycle) the master conducts from WAKE to the end of HOLD, in GAP and in ANODIC, 67% of
+the time, and each steering path 49%. We sized every wire for 0.28 mA with no credit for duty:
 
 .. list-table::
    :header-rows: 1

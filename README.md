@@ -13,6 +13,8 @@ mismatch drops out of the charge balance (the dynamic current copier of Wegmann 
 Improvements of Accurate Dynamic Current Mirrors, used for charge balance as by Sit and Sarpeshkar, A Low-Power
 Blocking-Capacitor-Free Charge-Balanced Electrode-Stimulator Chip). A park switch holds the sink and source nodes
 at VMID in the last HOLD cycle and in GAP, so neither dumps its capacitance into the electrode at a phase edge.
+The recovery OTA stays biased at all times, and a switch connects it to ELEC only between pulses, so it neither
+opposes the stimulus nor draws its start-up charge from the electrode.
 
 ```
  VDD domain (1.8 V)                        |  VDDH domain (5 V)
@@ -22,25 +24,25 @@ at VMID in the last HOLD cycle and in GAP, so neither dumps its capacitance into
            bias sinks ------- ibp, ibn ----+--->   copier   NMOS, two cascodes,           |             |
                                            |                held gate ---------- nsnk --+-- cathodic -+-- ELEC -- 5.6k -- 100n -- VMID
                                            |                park to VMID                 +-- tgate -----+-- TBUS
-   sequencer --- 1.8 V controls -----------+---> level_shifter x9 (VDDH controls)        +-- tgate -----+
+   sequencer --- 1.8 V controls -----------+---> level_shifter x10 (VDDH controls)       +-- tgate -----+
    (sky130_fd_sc_hd buffers)               |
-                               iota -------+---> recovery_ota (in+ VMID, in- and out ELEC)
+                               iota -------+---> recovery_ota (in+ VMID, in- and out) -- tgate -- ELEC
 ```
 
 | Block | File | Layout | Function |
 |---|---|---|---|
 | divider | cells/divider.spice | layout/divider.tcl, 12,887 um2 | IREF diode, ladder copy, 8-bit MOSFET R-2R ladder of 8/1 units, trim DAC, output cascodes with a VDDH replica bias, bias sinks |
 | output_stage | cells/output_stage.spice | layout/output_stage.tcl, 14,478 um2 | 1:10 master, copier with held gate, copy, track, reset, park and steering switches, cascode biases |
-| recovery_ota | cells/recovery_ota.spice | layout/recovery_ota.tcl, 1,143 um2 | Five-transistor subthreshold OTA, 231 nA tail, unity buffer from VMID to ELEC |
-| level_shifter | cells/level_shifter.spice | layout/level_shifter.tcl, 390 um2 | 1.8 V to VDDH, true and complement outputs, held off while VDD is absent (nine instances) |
-| tgate | cells/tgate.spice | layout/tgate.tcl, 176 um2 | Test-bus transmission gate (two instances) |
-| channel | cells/channel.spice | layout/channel.tcl, 45,556 um2 | Top netlist with the interface buffers and estimated wire loads between blocks, which its LVS schematic leaves out |
+| recovery_ota | cells/recovery_ota.spice | layout/recovery_ota.tcl, 1,143 um2 | Five-transistor subthreshold OTA, 231 nA tail, unity buffer from VMID, 0.8 pF on its output |
+| level_shifter | cells/level_shifter.spice | layout/level_shifter.tcl, 390 um2 | 1.8 V to VDDH, true and complement outputs, held off while VDD is absent (ten instances) |
+| tgate | cells/tgate.spice | layout/tgate.tcl, 176 um2 | Transmission gate, two on the test bus and one between the recovery OTA and ELEC |
+| channel | cells/channel.spice | layout/channel.tcl, 48,285 um2 | Top netlist with the interface buffers and estimated wire loads between blocks, which its LVS schematic leaves out |
 | sequencer | rtl/sequencer.sv | | Pulse state machine, registered pulse inputs, phase and gap counters |
 
 Every analog block is drawn by a Magic Tcl script on the kit's device generators (`make layout` writes
 build/layout), and every bench of signoff/nonelle.toml simulates the divider, output stage, recovery OTA, level
 shifters and test gates from their capacitance-only extraction, and the interface buffers from the kit's own
-layouts, extracted. layout/channel.tcl places the blocks and 24 buffers on a 267 by 171 um floor plan (45,556 um2
+layouts, extracted. layout/channel.tcl places the blocks and 24 buffers on a 283 by 171 um floor plan (48,285 um2
 against the 0.05 mm2 target, within the 400 um electrode pitch) and draws every top-level wire, and
 signoff/channel.toml simulates the whole extracted channel. Between the blocks, signoff/nonelle.toml keeps the
 estimated wire loads of cells/channel.spice. The master is one common-centroid row with end dummies, the OTA pair
@@ -66,8 +68,10 @@ pictures in doc/ are made from the built GDS by layout/snapshot.py.
 | trim[5:0] | input | VDD | Polarity trim, sign and magnitude. trim[5] = 1 raises the source, trim[5] = 0 the sink, by trim[4:0] steps of about 0.02% of the phase current. 0 leaves the channel untrimmed. |
 | busy | output | VDD | Pulse in progress |
 
-The sequence is IDLE, WAKE (8 cycles), COPY (4), HOLD (2), CATHODIC, GAP and ANODIC. The copy switch is closed in
-COPY, HOLD and GAP, and park in the second HOLD cycle and in GAP. The sequencer registers amplitude, duration,
+The sequence is IDLE, WAKE (8 cycles), COPY (4), HOLD (2), CATHODIC, GAP and ANODIC. The copy runs from the first
+WAKE cycle, so the divider wakes and the master output settles with the copier already tracking, and the held gate
+is sampled when the track switch opens at the end of COPY. The copy switch is closed from WAKE to the end of HOLD and
+in GAP, and park in the second HOLD cycle and in GAP. The recovery OTA is on ELEC in IDLE only. The sequencer registers amplitude, duration,
 gap, the test inputs and trim when fire is accepted. A pulse of amplitude 0 runs its whole timing, but the
 electrode and test-bus switches stay open, so ELEC is not driven. The trim DAC carries the registered magnitude
 from the first CATHODIC cycle to the end of ANODIC when trim[5] = 1, and from WAKE to the end of HOLD when
