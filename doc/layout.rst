@@ -86,7 +86,7 @@ Blocks
 Coupling onto the held gate
 ---------------------------
 
-The whole channel's extraction (signoff/channel.toml, CI run of commit 3cc9bc5) puts these wiring capacitors on the
+The whole channel's extraction (signoff/channel.toml, CI run of commit e6edd0c) puts these wiring capacitors on the
 copier gate ng, besides
 the hold capacitor and its VSS shield: 4.97 fF to the copier's own drain nsc, 0.099 fF to its cascode drain ncc,
 and 0.062, 0.044 and 0.034 fF to sink_reset_h, track_hb and track_h, the controls of the switches that sit on ng.
@@ -107,7 +107,7 @@ checks that it refuses a gate on a 1 mm metal1 wire. What it found while the blo
   61 um metal4 wires from the pins (ratio 655). The row moved to the north edge, so those wires hang on the
   buffers' outputs.
 
-In the CI run of commit 3cc9bc5, `make antenna` printed antenna_violations = 0 for the output stage, the recovery
+In the CI run of commit e6edd0c, `make antenna` printed antenna_violations = 0 for the output stage, the recovery
 OTA, the divider, the level shifter, the test gate and the channel.
 
 Current density
@@ -158,4 +158,5 @@ the time, and each steering path 49%. We sized every wire for 0.28 mA with no cr
 
 The narrowest wire has four times the width it needs, and no cut carries more than 58% of its rating with no duty
 credit (a lone via2 at a riser end), or 38% at the longest legal duty. The widths and cut counts were read from the
-layout scripts at commit 3cc9bc5, not measured by a tool.
+layout scripts at commit 3cc9bc5, not measured by a tool. The test gates' wiring at their present places and the
+recovery switch, which carries at most 0.35 uA, were not read again.

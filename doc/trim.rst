@@ -1,9 +1,11 @@
 Polarity trim
 =============
 
-The net charge of the untrimmed channel has one sign at every corner, with the sink larger by 0.06 to 0.16% at
-full scale, while its random part is about 0.008% sigma. One trim code a channel, found by the production tester
-through the test bus, therefore removes most of it.
+The untrimmed full-scale pulse carries a systematic polarity error of a few hundredths of a percent (bus d of
++0.012, -0.023 and +0.051% at tt, ss_cold and ff_hot in the CI run of commit e6edd0c, positive when the sink is
+larger), while its random part is about 0.008% sigma. One trim code a channel, found by the production tester
+through the test bus, therefore removes most of it. The temperature runs below are from an earlier release, whose
+sink was larger by 0.06 to 0.16% at every corner, and were not rerun.
 
 Trim DAC
 --------

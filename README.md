@@ -81,7 +81,7 @@ trim[5] = 0, so the copier holds the raised sink.
 
 The datasheet, doc/datasheet.rst, gives every figure at each corner with its plots, and is made by
 doc/make_datasheet.py from a sign-off run's folders. The table below keeps the worst corner's margin to each
-limit. Every figure is from the CI run of commit 3cc9bc5 (`bash .ci/run` on a clean clone), which ran
+limit. Every figure is from the CI run of commit e6edd0c (`bash .ci/run` on a clean clone), which ran
 `signoff run --release` on all seven configurations in signoff/ and ended SIGNOFF PASS on each. In the rows marked
 "extracted blocks" the divider, output stage, recovery OTA, level shifters and test gates are simulated from their
 capacitance-only extraction and the interface buffers from the kit's extracted layouts, with the estimated wire
@@ -91,49 +91,52 @@ model's, with its parameters taken from block runs on the extracted blocks at th
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot | Worst, margin | Unit |
 |---|---|---|---|---|---|---|---|
-| Full-scale amplitude, cathodic / anodic | extracted blocks | 250 to 260 at tt, 245 to 265 | 252.9 / 252.7 | 252.5 / 252.5 | 253.7 / 253.4 | tt, 2.7 | uA |
-| Net charge of one full-scale pulse, untrimmed | extracted blocks | at most 2 | 0.048 | 0.009 | 0.092 | ff_hot, 1.91 | % |
-| Net charge of one full-scale pulse, whole channel | extracted channel | at most 2 | 0.035 | 0.0003 | 0.076 | ff_hot, 1.92 | % |
-| Source against sink mismatch, sigma of 20 seeds | extracted blocks | at most 2.5 | 0.0053 | 0.0055 | 0.0054 | ss_cold, 2.49 | % |
-| Compliance deviation, ELEC 0.5 V to VDDH - 0.5 V | extracted blocks | at most 2 | 0.65 | 0.46 | 0.98 | ff_hot, 1.02 | % |
-| Settling to 5% after each phase edge, worst of four | extracted blocks | at most 300 (stretch 150) | 33.3 | 29.7 | 90.6 | ff_hot, 209 | ns |
-| Recovery current at VMID - 1 V / VMID + 1 V | extracted blocks | 150 to 350 | 240.1 / 230.6 | 240.2 / 231.8 | 239.9 / 229.7 | ff_hot, 79.7 | nA |
-| Test-bus against electrode current, codes 5 and 255 | extracted blocks | at most 1 | 0.197 | 0.234 | 0.175 | ss_cold, 0.77 | % |
-| Supply current beyond the stimulus, full-scale phase | extracted blocks | at most 120 (tt) | 69.0 | | | tt, 51.0 | uA |
-| Recovery buffer phase margin, electrode / open | extracted blocks | at least 60 | 90.9 / 85.3 | 90.9 / 85.0 | 90.8 / 85.7 | ss_cold, 25.0 | deg |
+| Full-scale amplitude, cathodic / anodic | extracted blocks | 250 to 260 at tt, 245 to 265 | 252.8 / 252.7 | 252.5 / 252.5 | 253.6 / 253.4 | tt, 2.7 | uA |
+| Net charge of one full-scale pulse, untrimmed | extracted blocks | at most 2 | 0.010 | 0.024 | 0.049 | ff_hot, 1.95 | % |
+| Net charge of one full-scale pulse, whole channel | extracted channel | at most 2 | 0.012 | 0.042 | 0.023 | ss_cold, 1.96 | % |
+| Source against sink mismatch, sigma of 20 seeds | extracted blocks | at most 2.5 | 0.0069 | 0.0064 | 0.0078 | ff_hot, 2.49 | % |
+| Compliance deviation, ELEC 0.5 V to VDDH - 0.5 V | extracted blocks | at most 2 | 0.55 | 0.46 | 0.77 | ff_hot, 1.23 | % |
+| Settling to 5% after each phase edge, worst of four, full scale | extracted blocks | at most 300 (stretch 150) | 41.6 | 35.2 | 47.7 | ff_hot, 252 | ns |
+| Settling, code 5 from a long idle | extracted blocks | at most 300 | 28.3 | 28.6 | 26.8 | ss_cold, 271 | ns |
+| Settling, code 1 from a long idle | extracted blocks | at most 300 | 41.3 | 41.4 | 109.6 | ff_hot, 190 | ns |
+| Settling at full scale / code 5 / code 1, whole channel | extracted channel | at most 300 | 40.9 / 27.1 / 40.7 | 34.5 / 28.3 / 52.0 | 46.7 / 26.3 / 110.6 | ff_hot, 189 | ns |
+| Recovery current at VMID - 1 V / VMID + 1 V | extracted blocks | 150 to 350 | 240.1 / 230.6 | 240.3 / 231.7 | 239.9 / 229.7 | ff_hot, 79.7 | nA |
+| Test-bus against electrode current, codes 5 and 255 | extracted blocks | at most 1 | 0.197 | 0.234 | 0.174 | ss_cold, 0.77 | % |
+| Supply current beyond the stimulus, full-scale phase | extracted blocks | at most 120 (tt) | 76.6 | | | tt, 43.4 | uA |
+| Recovery buffer phase margin, electrode / ELEC open / switch open | extracted blocks | at least 60 | 90.9 / 86.4 / 76.4 | 91.0 / 86.2 / 76.9 | 90.8 / 86.6 / 76.1 | ff_hot, 16.1 | deg |
 | Seeds with DNL at most 0.9 LSB (stretch) | extracted blocks | at least 16 of 20 | 19 of 20 | | | tt, 3 seeds | |
 | Sequencer bench failures / unknown outputs after reset | RTL | 0 / 0 | 0 / 0 | | | | |
-| Largest voltage across a 1.8 V device | extracted blocks | at most 1.95 | 1.868 | 1.786 | 1.948 | ff_hot, 0.002 | V |
-| Electrode offset from VMID at fire | extracted blocks | at most 10 | 2.65 | 1.96 | 3.50 | ff_hot, 6.5 | mV |
-| Net charge / offset at fire, ff_hot with VDD 1.71 V and VDDH 4.5 V | extracted blocks | at most 2 / 10 | | | 0.031 / 2.52 | ff_hot, 1.97 / 7.5 | % / mV |
+| Largest voltage across a 1.8 V device | extracted blocks | at most 1.95 | 1.868 | 1.786 | 1.947 | ff_hot, 0.003 | V |
+| Electrode offset from VMID at fire | extracted blocks | at most 10 | 2.66 | 1.96 | 3.50 | ff_hot, 6.5 | mV |
+| Net charge / offset at fire, ff_hot with VDD 1.71 V and VDDH 4.5 V | extracted blocks | at most 2 / 10 | | | 0.005 / 2.52 | ff_hot, 1.995 / 7.5 | % / mV |
 | Charge beyond the settled current, first 2 us of a code-5 anodic phase | extracted blocks | at most 1 | 0.172 | 0.151 | 0.193 | ff_hot, 0.81 | pC |
 | DNL with nominal devices | extracted blocks | at most 0.5 | 0.044 | 0.214 | 0.168 | ss_cold, 0.29 | LSB |
-| Net charge at codes 5 / 16 from a long idle | extracted blocks | at most 2 | 0.075 / 0.006 | 0.009 / 0.055 | 0.240 / 0.066 | ff_hot, 1.76 | % |
-| Net charge with amplitude written to 128 during GAP | extracted blocks | at most 2 | 0.048 | 0.009 | 0.092 | ff_hot, 1.91 | % |
-| Net charge, code 5, 14 cycles a phase, gap 0 | extracted blocks | at most 2 | 0.389 | 0.286 | 0.683 | ff_hot, 1.32 | % |
-| Charge into ELEC, code-0 pulse | extracted blocks | at most 0.5 | 0.032 | 0.028 | 0.022 | tt, 0.468 | pC |
-| Charge into ELEC at power-up, VDDH ramps of 1 us and 1 ms | extracted blocks | at most 0.127 | 0.0131 | 0.0127 | 0.0112 | tt, 0.114 | nC |
-| Gate drive towards closing of any switch at power-up | extracted blocks | at most 0.3 | 0.0003 | 0.0003 | 0.0003 | ff_hot, 0.30 | V |
+| Net charge at codes 5 / 16 from a long idle | extracted blocks | at most 2 | 0.046 / 0.027 | 0.013 / 0.069 | 0.182 / 0.035 | ff_hot, 1.82 | % |
+| Net charge with amplitude written to 128 during GAP | extracted blocks | at most 2 | 0.010 | 0.024 | 0.049 | ff_hot, 1.95 | % |
+| Net charge, code 5, 14 cycles a phase, gap 0 | extracted blocks | at most 2 | 0.354 | 0.246 | 0.515 | ff_hot, 1.48 | % |
+| Charge into ELEC, code-0 pulse | extracted blocks | at most 0.5 | 0.002 | 0.002 | 0.016 | ff_hot, 0.484 | pC |
+| Charge into ELEC at power-up, VDDH ramps of 1 us and 1 ms | extracted blocks | at most 0.127 | 0.0129 | 0.0125 | 0.0110 | tt, 0.114 | nC |
+| Gate drive towards closing of any switch at power-up | extracted blocks | at most 0.3 | 0.043 | 0.046 | 0.031 | ss_cold, 0.25 | V |
 | IREF ladder copy above its Vdsat, at the corner's VDD | extracted blocks (divider into its real loads) | at least 50 | 435 | 480 | 374 | ff_hot, 324 | mV |
-| Output stage alone, compliance deviation | extracted block | at most 2 | 0.56 | 0.47 | 0.82 | ff_hot, 1.18 | % |
+| Output stage alone, compliance deviation | extracted block | at most 2 | 0.56 | 0.47 | 0.78 | ff_hot, 1.22 | % |
 | Recovery OTA alone, current at a 1 V deviation | extracted block | 150 to 350 | 254.4 / 252.8 | 250.8 / 250.2 | 257.9 / 255.6 | ff_hot, 92.1 | nA |
 | Divider alone, DNL into a fixed master level | extracted block | at most 0.5 | 0.044 | 0.214 | 0.168 | ss_cold, 0.29 | LSB |
 | Level shifter alone, delay from a 1.71 V input at VDDH 4.5 V | extracted block | at most 50 | 2.64 | 2.82 | 2.59 | ss_cold, 47.2 | ns |
 | Level shifter alone, hold margin with VDD at 0 V | extracted block | at least 0 | 0.200 | 0.200 | 0.200 | ff_hot, 0.200 | V |
 | Test gate alone, on-resistance over the compliance range | extracted block | at most 1000 | 174 | 202 | 164 | ss_cold, 798 | Ohm |
-| Channel area, bounding box | extracted channel | at most 50,000 | 45,556 | | | 4,444 | um2 |
-| Model against transistors, net charge at codes 5, 16, 128 and 255 | model | at most 0.3 | 0.020 | 0.017 | 0.012 | tt, 0.28 | % |
-| Electrode drift over 10,000 full-scale pulses at 168 Hz | model | at most 50 | 1.57 | 1.40 | 2.13 | ff_hot, 47.9 | mV |
-| Recovery buffer offset, settled point less VMID (stretch) | model | none | 2.65 | 1.96 | 3.50 | | mV |
-| Bus residual after the trim search, full scale | extracted blocks | at most 0.03 | 0.0072 | 0.0076 | 0.0020 | ss_cold, 0.022 | % |
-| Net charge of a full-scale pulse with the found trim code | extracted blocks | at most 0.05 | 0.0080 | 0.0085 | 0.0013 | ss_cold, 0.041 | % |
-| Net charge at codes 5 / 16 with the same trim code | extracted blocks | at most 2 | 0.036 / 0.046 | 0.009 / 0.055 | 0.151 / 0.025 | ff_hot, 1.85 | % |
-| Largest voltage across a 1.8 V device, trimmed pulses | extracted blocks | at most 1.95 | 1.871 | 1.788 | 1.948 | ff_hot, 0.002 | V |
-| Trimmed full-scale net charge at 3 sigma, 1,000 channels | model | at most 0.1 | 0.031 | 0.024 | 0.032 | ff_hot, 0.068 | % |
+| Channel area, bounding box | extracted channel | at most 50,000 | 48,285 | | | 1,715 | um2 |
+| Model against transistors, net charge at codes 5, 16, 128 and 255 | model | at most 0.3 | 0.0041 | 0.0051 | 0.0037 | ss_cold, 0.295 | % |
+| Electrode drift over 10,000 full-scale pulses at 168 Hz | model | at most 50 | 1.48 | 1.73 | 1.73 | ss_cold, 48.3 | mV |
+| Recovery buffer offset, settled point less VMID (stretch) | model | none | 2.66 | 1.96 | 3.50 | | mV |
+| Bus residual after the trim search, full scale | extracted blocks | at most 0.03 | 0.0072 | 0.0066 | 0.0065 | tt, 0.023 | % |
+| Net charge of a full-scale pulse with the found trim code | extracted blocks | at most 0.05 | 0.0094 | 0.0083 | 0.0040 | tt, 0.041 | % |
+| Net charge at codes 5 / 16 with the same trim code | extracted blocks | at most 2 | 0.027 / 0.046 | 0.003 / 0.053 | 0.137 / 0.010 | ff_hot, 1.86 | % |
+| Largest voltage across a 1.8 V device, trimmed pulses | extracted blocks | at most 1.95 | 1.871 | 1.842 | 1.948 | ff_hot, 0.002 | V |
+| Trimmed full-scale net charge at 3 sigma, 1,000 channels | model | at most 0.1 | 0.026 | 0.027 | 0.033 | ff_hot, 0.067 | % |
 | Sequencer routing, DRC and antenna violations | routed | 0 | 0 | | | | |
-| Sequencer setup / hold slack, slow and fast Liberty with a 5% derate | routed | at least 0 | 575.7 / 0.285 | | | fast, 0.285 | ns |
+| Sequencer setup / hold slack, slow and fast Liberty with a 5% derate | routed | at least 0 | 575.2 / 0.293 | | | fast, 0.293 | ns |
 
-The largest voltage across a 1.8 V device meets its limit by 2 mV at ff_hot, both in the channel bench and in the
+The largest voltage across a 1.8 V device meets its limit by 3 mV at ff_hot in the channel bench and by 2 mV in the
 trimmed pulses. It is set by the overshoot of the divider's code inverters when a code buffer's fast edge reaches
 their inputs (doc/failures.rst).
 
@@ -191,20 +194,19 @@ systematic d and a 0.008% mismatch draw, because the model itself has no mismatc
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
 | Trim step / range | 0.0205 / 0.635 | 0.0178 / 0.551 | 0.0234 / 0.725 | % |
-| d at trim 0, bus | 0.110 | 0.062 | 0.155 | % |
-| Code found (trim[5:0]) | 38 | 36 | 39 | |
-| Measurements | 3 | 3 | 2 | |
-| Bus residual, limit 0.03 | 0.0101 | 0.0073 | 0.0045 | % |
-| Full-scale net charge on the electrode, limit 0.05 | +0.0077 | +0.0055 | +0.0013 | % |
-| Code-5 / code-16 net charge, limit 2 | 0.0066 / 0.068 | 0.020 / 0.077 | 0.140 / 0.027 | % |
-| Largest voltage across a 1.8 V device, limit 1.95 | 1.839 | 1.763 | 1.920 | V |
-| Model, trimmed net charge at 3 sigma, limit 0.1 / pairs N | 0.028 / 138 | 0.025 / 191 | 0.033 / 100 | % / |
+| d at trim 0, bus | +0.012 | -0.023 | +0.051 | % |
+| Code found (trim[5:0]) | 33 | 1 | 34 | |
+| Measurements | 2 | 2 | 2 | |
+| Bus residual, limit 0.03 | -0.0072 | -0.0066 | +0.0065 | % |
+| Full-scale net charge on the electrode, limit 0.05 | +0.0094 | +0.0083 | -0.0040 | % |
+| Code-5 / code-16 net charge, limit 2 | 0.027 / 0.046 | 0.003 / 0.053 | 0.137 / 0.010 | % |
+| Largest voltage across a 1.8 V device, limit 1.95 | 1.871 | 1.842 | 1.948 | V |
+| Model, trimmed net charge at 3 sigma, limit 0.1 / pairs N | 0.026 / 142 | 0.027 / 194 | 0.033 / 104 | % / |
 
-These come from the CI run of commit e2717c2, with the divider, level shifters and test gates schematic. The net
-charge is positive when the anodic phase carries more. In the CI run of commit 065b4cc the electrode pulses were
-still queued behind each measurement, and the bench took 611, 656 and 362 s of ngspice analysis time at tt, ss_cold and ff_hot, over
-its 10 CPU minutes at the two corners where a third measurement was taken. The pulses now wait for the found code,
-which leaves the figures as they were (rerun at tt) and takes up to three fewer processes a corner.
+These come from the CI run of commit e6edd0c, on the extracted blocks. d is positive when the sink carries more,
+and the net charge when the anodic phase does. The untrimmed d is now within three steps at every corner (0.06 to
+0.16% in the third release) and has no single sign: at ss_cold the source is the larger, so the search raises the
+sink. The bench took 381 to 393 s of ngspice analysis time a corner, against its 10 CPU minutes.
 `make trim_temperature` searches at 27 C and fires the found code at 0 C and 70 C, and doc/trim.rst keeps its
 figures.
 
@@ -244,41 +246,37 @@ While designing, `signoff sim signoff/nonelle.toml BENCH --corner tt --samples 0
 `make crossings`, `make safe_region` and `make trim_temperature` run the sweeps that are too long for CI. After a whole run,
 `make datasheet RUN_NAME="..."` remakes doc/datasheet.rst and its plots from build/signoff.
 
-The CI run of commit 3cc9bc5 took 29 min 36 s of wall time on 8 cores, with SIGNOFF PASS under --release on all
-seven configurations. The CPU times are ngspice's own analysis times from that run's folders (the model and trim
-benches print the sum over their decks), which leave out netlist parsing, so the whole run used somewhat more than
-the 157.1 CPU minutes that they add up to. The flow bench ran OpenROAD on two cores for about 2 minutes of wall
-time. The CI run of commit 92fcc78, whose figures were the same to the last digit and which differed only in
-documents, the datasheet script and the names of the channel configuration's rows, took 22 min 25 s and 117.6 CPU
-minutes for the same decks: every deck took about a third more CPU in the later run, so the machine itself ran
-slower then. After the run of 3cc9bc5, `make test` was changed to run the block configurations beside
-signoff/nonelle.toml, which took 3 to 4 minutes of the run's wall time one after another. The CI run of commit
-f636d3e, which has that change, gave the same figures in 22 min 21 s and 136.8 CPU minutes (dnl 35.9 s a run,
-trim 282 s a corner).
+The CI run of commit e6edd0c took 31 min 26 s of wall time on 8 cores, with SIGNOFF PASS under --release on all
+seven configurations, 1 min 26 s over the 30-minute aim. The CPU times are ngspice's own analysis times from that
+run's folders (the model and trim benches print the sum over their decks), which leave out netlist parsing, so the
+whole run used somewhat more than the 244.7 CPU minutes that they add up to. The flow bench ran OpenROAD on two
+cores for about 2 minutes of wall time. signoff/channel.toml now fires nine whole-channel pulses (full scale and
+codes 5 and 1 at each corner) beside signoff/nonelle.toml, and while both ran every channel deck took about three
+times its CPU time alone: the full-scale channel bench at ff_hot took 336 s in the run against 113 s in a
+`signoff sim` the same day with two other runs beside it.
 
 | Bench | What it holds | Runs in a CI run | CPU time, s a run | CPU time, s in all |
 |---|---|---|---|---|
-| channel | Whole channel and sequencer, one 50/10/50 us pulse at full scale | 4 | 89 | 357 |
-| channel_cases | As channel, at codes 0, 5 and 16, gap 0, and with a code written during GAP | 15 | 90 | 1,353 |
-| mismatch | Channel without the sequencer, copy and 3 us of each phase | 60 | 19 | 1,168 |
-| compliance | As mismatch, ELEC ramped across the compliance range in each phase | 3 | 115 | 345 |
-| recovery | Channel in idle, ELEC forced 1 V each side of VMID | 3 | 22 | 66 |
-| testbus | Channel with the test gates and the OTA, codes 5 and 255 | 3 | 138 | 414 |
-| ota_loop | OTA loop broken by a Middlebrook probe, tail from the divider | 3 | 3.2 | 10 |
-| dnl | Divider and master, all 256 codes in a transient, nominal and 20 seeds | 23 | 43 | 979 |
-| power_up | Channel with VDD at 0 while VDDH ramps, then VDD with the reset state | 6 | 25 | 149 |
+| channel | Whole channel and sequencer, one 50/10/50 us pulse at full scale | 4 | 277 | 1,106 |
+| channel_cases | As channel, at codes 0, 1, 5 and 16, gap 0, and with a code written during GAP | 18 | 113 | 2,030 |
+| mismatch | Channel without the sequencer, copy and 3 us of each phase | 60 | 44 | 2,645 |
+| compliance | As mismatch, ELEC ramped across the compliance range in each phase | 3 | 97 | 291 |
+| recovery | Channel in idle, ELEC forced 1 V each side of VMID | 3 | 28 | 83 |
+| testbus | Channel with the test gates and the OTA, codes 5 and 255 | 3 | 120 | 360 |
+| ota_loop | OTA loop broken by a Middlebrook probe, tail from the divider, three loads | 3 | 5.7 | 17 |
+| dnl | Divider and master, all 256 codes in a transient, nominal and 20 seeds | 23 | 42 | 967 |
+| power_up | Channel with VDD at 0 while VDDH ramps, then VDD with the reset state | 6 | 26 | 155 |
 | divider_headroom | Divider alone at the corner's VDD, into its real loads | 3 | 0.3 | 1 |
-| model | Block decks, four whole-channel pulses and the trim step, then the model | 3 | 543 | 1,630 |
-| trim | Trim step, the search through the bus, three trimmed electrode pulses | 3 | 348 | 1,043 |
+| model | Block decks, four whole-channel pulses and the trim step, then the model | 3 | 519 | 1,558 |
+| trim | Trim step, the search through the bus, three trimmed electrode pulses | 3 | 386 | 1,157 |
 | sequencer, flow | Icarus bench and reset test; OpenROAD flow and timing | 1 each | not measured | |
-| faults | OTA tail (recovery), track switch (channel and model) | 9 | | 1,593 |
-| channel (signoff/channel.toml) | The whole extracted channel, one full-scale pulse | 3 | 84 | 252 |
-| divider_block, level_shifter_block, tgate_block, output_stage_block, recovery_ota_block | Each drawn block alone, extracted | 15 | | 69 |
+| faults | OTA tail (recovery), track switch (channel and model) | 9 | | 1,271 |
+| channel (signoff/channel.toml) | The whole extracted channel, pulses at full scale and codes 5 and 1 | 9 | 325 | 2,925 |
+| divider_block, level_shifter_block, tgate_block, output_stage_block, recovery_ota_block | Each drawn block alone, extracted | 15 | | 116 |
 
-The spec check of signoff/nonelle.toml took 19 min 20 s and its faults 6 min 48 s (14 min 37 s and 4 min 37 s in
-the run of 92fcc78). The trim bench took 348 s a corner against its 10 CPU minutes. The dnl bench took 43 s a run
-(31 s in the run of 92fcc78, 19.5 s alone), over its 30 s aim: the extracted divider costs it about twice the
-schematic's time (doc/design_review.rst, DR23).
+The spec check of signoff/nonelle.toml took 24 min 52 s and its faults 5 min 26 s, and that of
+signoff/channel.toml 8 min 21 s beside it. The dnl bench took 42 s a run, over its 30 s aim: the extracted divider
+costs it about twice the schematic's time (doc/design_review.rst, DR23).
 
 ## Notes
 
@@ -287,14 +285,21 @@ schematic's time (doc/design_review.rst, DR23).
   like one long device, the untrimmed widths are the right ones.
 - The code must change only while dac_enable is low or at its rising edge. The sequencer loads it there.
 - Design failures met so far are in doc/failures.rst, and both reviews of the plan in doc/design_review.rst.
+- The settling rows hold at codes 1, 5 and 255 with the 14-cycle gap. A code-1 pulse of 14 cycles a phase with
+  gap 0 settled in 41 ns at tt and 109 ns at ff_hot (single ngspice runs on the extracted blocks of this release).
+  The code-1 net charge, which no row holds, was 0.36 / 0.20 / 2.03% at tt / ss_cold / ff_hot in the CI run of
+  commit e6edd0c (the sink larger), and 1.3% at tt and 3.1% at ff_hot with gap 0.
 
 ## Not run
 
 - Mismatch seeds at ss_cold and ff_hot for the DNL, and at the corner crossings (nominal devices only there).
 - Power-up at more than four cases a ramp, and codes between the rows of the safe-region table.
-- The whole extracted channel (signoff/channel.toml) only at full scale. Every other row runs on the extracted
-  blocks with estimated wire loads between them. The corner crossings, the safe-region sweep and
-  `make trim_temperature` were not rerun on the extracted divider, level shifters and test gates.
+- The whole extracted channel (signoff/channel.toml) only at full scale for net charge and at full scale and
+  codes 5 and 1 for settling. Every other row runs on the extracted blocks with estimated wire loads between them.
+  The corner crossings, the safe-region sweep and `make trim_temperature` were not rerun on this release's output
+  stage, recovery switch and sequence (doc/crossings.rst, doc/safe_region.rst and doc/trim.rst give the earlier
+  releases' figures), nor on the extracted divider, level shifters and test gates.
+- Back-to-back pulses (fire again in the first IDLE cycle) on the transistors.
 - Metal density checks: the blocks are not finished tiles, and the chip's fill is not part of this IP.
 - KLayout DRC, LVS and a gate-level simulation of the routed sequencer. Its violations are the router's and the
   antenna checker's counts.
