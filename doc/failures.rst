@@ -423,3 +423,11 @@ was tried at 0.4, 0.7, 1, 1.5 and 3 pF, which gave 769, 132, 33, 75 and 365 ns o
 stage now carries a 1 pF PMOS gate capacitor on ibp (xcbp), and the drawn stage settles that pulse in 109 ns at
 ff_hot with 3.1% net charge. The net charge of a code-1 pulse after a one-cycle gap is no row of the
 specification, and it stays above 2% at ff_hot.
+
+OTA wiring beside its output capacitor
+--------------------------------------
+
+The first channel layout with the OTA's 20 x 20 um output capacitor over its input pair failed DRC. The channel's
+metal3 landings on the inp and inn gate bars sat about 1 um from the MIM, and the kit keeps other metal3 at least
+1.34 um from it. inp now climbs to metal3 just outside the OTA's ring, and inn joins out on metal2 under the
+capacitor, which cleared both DRC decks and kept LVS.
