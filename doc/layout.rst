@@ -9,6 +9,12 @@ KLayout deck, matches the layout to its schematic in netgen and simulates the ca
 channel's LVS schematic is build/cells/channel.spice, made by layout/channel_schematic.py from cells/channel.spice
 without its estimated wire loads.
 
+The KLayout deck that signoff runs has no rule for the space from HVI to 1.8 V diffusion or tap (diff/tap.23,
+0.18 um), and Magic's rules apply it between diffusions only, so CI does not check it where a tap is on either
+side. A KLayout region check run outside the project on the GDS of this release found no such space under
+0.18 um: the least are 0.205 um in the level shifter and 0.215 um in the divider, between its 1.8 V tap ring and
+the HVI of its g5v0d10v5 ring.
+
 Floor plan
 ----------
 

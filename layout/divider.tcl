@@ -1054,7 +1054,10 @@ foreach {name net} {xgate_diodes ladder_gate xreplica_diodes replica_gate} {
     up23 [wl $net] $y
     hwire m1 [sx $name 2] 26.9 [mid $name] 0.3
 }
-ring p 0.8 4.3 27.0 34.4
+# The ring's top tap ends at 34.55, 0.215 um below the hvi of the g5v0d10v5
+# ring above (hvi from 34.765); the kit's diff/tap.23 asks 0.18 um from hvi
+# to 1.8 V diffusion or tap.
+ring p 0.8 4.3 27.0 34.3
 
 # WEST LANES
 foreach {net y1 y2} [list \
