@@ -431,3 +431,12 @@ The first channel layout with the OTA's 20 x 20 um output capacitor over its inp
 metal3 landings on the inp and inn gate bars sat about 1 um from the MIM, and the kit keeps other metal3 at least
 1.34 um from it. inp now climbs to metal3 just outside the OTA's ring, and inn joins out on metal2 under the
 capacitor, which cleared both DRC decks and kept LVS.
+
+Divider's 1.8 V tap ring under the HVI of its g5v0d10v5 ring
+-------------------------------------------------------------
+
+The top tap of the divider's 1.8 V helper ring ended 0.115 um below the HVI that encloses the g5v0d10v5 ring above
+it, against the 0.18 um that the kit's diff/tap.23 asks from HVI to 1.8 V diffusion or tap, so the divider and the
+channel that places it broke that rule. The KLayout deck that signoff runs has no such rule, and Magic's rules apply
+it between diffusions only, so both passed it. The ring's top centre line moved down 0.1 um, which leaves
+0.215 um, and the divider's and the channel's DRC, LVS and antenna checks still pass.
